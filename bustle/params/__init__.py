@@ -1,0 +1,145 @@
+from dataclasses import dataclass, fields
+
+GRID = 0.005
+
+# rule values the layout scripts draw to (um)
+RULES = {
+    "activ_width": 0.15,
+    "activ_space": 0.21,
+    "poly_width": 0.13,
+    "poly_space": 0.18,
+    "poly_over_activ": 0.18,
+    "poly_to_activ": 0.07,
+    "cont_size": 0.16,
+    "cont_space": 0.18,
+    "activ_over_cont": 0.07,
+    "poly_over_cont": 0.07,
+    "cont_on_poly_to_activ": 0.14,
+    "cont_to_gate": 0.11,
+    "psd_over_cont": 0.09,
+    "psd_over_activ": 0.03,
+    "psd_to_nactiv": 0.18,
+    "m1_width": 0.16,
+    "m1_space": 0.18,
+    "m1_wide_space": 0.22,
+    "m1_min_area": 0.09,
+    "m1_over_cont_end": 0.05,
+    "via1_size": 0.19,
+    "via1_space": 0.22,
+    "m1_over_via1": 0.01,
+    "m1_over_via1_end": 0.05,
+    "m2_width": 0.20,
+    "m2_space": 0.21,
+    "m2_wide_space": 0.24,
+    "m2_over_via1": 0.005,
+    "m2_over_via1_end": 0.05,
+    "nwell_width": 0.62,
+    "nwell_over_pactiv": 0.31,
+    "nwell_to_nactiv": 0.31,
+    "nwell_over_ntap": 0.24,
+    "ntap_width": 1.0,
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def number(value):
+    text = f"{value:g}"
+    return text.replace(".", "p").replace("-", "m")
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    ring: str = "p"
+    width: float = 0.5
+    dummies: int = 2
+    dummy_w: float = 1.0
+    dummy_l: float = 0.5
+
+    @property
+    def name(self):
+        return (f"ring_{self.ring}_w{number(self.width)}_d{self.dummies}"
+                f"_{number(self.dummy_w)}x{number(self.dummy_l)}")
+
+
+@dataclass(frozen=True)
+class TrimMirror:
+    polarity: str = "n"
+    finger_w: float = 1.25
+    l: float = 0.5
+    reference_fingers: int = 2
+    unit_fingers: int = 8
+    fixed_units: int = 8
+    bits: int = 3
+    switch_w: float = 2.0
+    switch_l: float = 0.13
+    switch_fingers: int = 2
+    ring_width: float = 0.5
+
+    @property
+    def name(self):
+        return (f"trimmirror_{self.polarity}_w{number(self.finger_w)}_l{number(self.l)}"
+                f"_r{self.reference_fingers}_u{self.unit_fingers}_f{self.fixed_units}"
+                f"_b{self.bits}_s{number(self.switch_w)}x{self.switch_fingers}")
+
+    @property
+    def ring(self):
+        return "p" if self.polarity == "n" else "n"
+
+    @property
+    def leg_units(self):
+        return [1 << bit for bit in range(self.bits)]
+
+    @property
+    def ratio(self):
+        return self.unit_fingers / self.reference_fingers
+
+    @property
+    def trim_ports(self):
+        # the pmos switches conduct with their gate low, so that mirror takes inverted bits
+        suffix = "" if self.polarity == "n" else "_b"
+        return [f"trim{bit}{suffix}" for bit in range(self.bits)]
+
+    @property
+    def ports(self):
+        return ["iref", "out", *self.trim_ports, "vdd", "vss"]
+
+
+# signed-off cells
+CELLS = {}
+
+
+def register(params):
+    CELLS[params.name] = params
+    return params
+
+
+TRIM_MIRROR_N = register(TrimMirror(polarity="n", switch_w=5.0))
+TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=8.0))
+RING_P = register(GuardRing(ring="p"))
+RING_N = register(GuardRing(ring="n", width=1.0))
+
+
+def lookup(name):
+    if name not in CELLS:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}")
+    return CELLS[name]
+
+
+def ring_type(name):
+    """Tap ring a cell must have, from its name: 'p', 'n' or None."""
+    if name.startswith("trimmirror_n_") or name.startswith("pair_n_"):
+        return "p"
+    if name.startswith("trimmirror_p_") or name.startswith("pair_p_"):
+        return "n"
+    if name.startswith("ring_p_"):
+        return "p"
+    if name.startswith("ring_n_"):
+        return "n"
+    return None
+
+
+def as_dict(params):
+    return {field.name: getattr(params, field.name) for field in fields(params)}

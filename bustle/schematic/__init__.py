@@ -1,0 +1,28 @@
+import sys
+from pathlib import Path
+
+import hdl21 as h
+import ihp_hdl21
+
+from bustle.params import GuardRing, TrimMirror, lookup
+
+
+def generator(params):
+    from bustle.schematic.ring import guard_ring
+    from bustle.schematic.trimmirror import trim_mirror
+
+    if isinstance(params, TrimMirror):
+        return trim_mirror(params)
+    if isinstance(params, GuardRing):
+        return guard_ring(params)
+    raise TypeError(f"no schematic generator for {type(params).__name__}")
+
+
+def write_netlist(name, folder="build/netlist"):
+    module = generator(lookup(name))
+    ihp_hdl21.compile(module)
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as stream:
+        h.netlist(module, stream, fmt="spice")
+    return path

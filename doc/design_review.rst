@@ -1,0 +1,242 @@
+Design review
+=============
+
+The LNA is a single-ended, inductorless common-gate amplifier with 50 ohm
+ports, after sections 4.3 and 4.4 of *Programmable and Tunable Circuits for
+Flexible RF Front Ends*. A current-reuse gain stage drives the output, and its
+current is set by a 3-bit trim mirror, which makes the gain trimmable. In
+release 3 an RF power detector, a 4-bit flash ADC and a self-tuning loop choose
+the trim code on chip.
+
+At this step the repository skeleton, the NMOS and PMOS 3-bit trim mirrors and
+the standalone guard ring with dummies are built and signed off in
+``signoff/primitives.toml``. The ``mirror`` testbench (``benches/mirror.sp``
+with the post script ``bustle/bench/mirror.py``) and the ring and dummy check
+(``bustle/checks/rings.py``, run by ``make check-rings``) run with them.
+Nothing of the LNA, the detector or the ADC is built yet. A row whose cover
+comes from a later step stays on ``signoff/pending`` until that step is done.
+The steps are named as in the plan (section Order of work): LNA study, LNA
+schematic benches, LNA layout with its faults, corner crossings and
+self-tuning.
+
+Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
+are the cases of the second review of the plan. These four cases were found by
+reading the plan and have not been simulated here, so their figures are
+estimates.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 27 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - fT too high, pole at X too low
+     - The kit gives fT of 16.4 GHz (NMOS, 10 uA/um) and 11.6 GHz (PMOS,
+       8 uA/um), not the 60 and 38 GHz the plan read from ``@m[cgg]``. About
+       240 fF at X put the 3 dB bandwidth at 1.39 to 1.63 GHz, below the
+       specification's 2 GHz limit.
+     - high
+     - fT and capacitances are taken from the kit's tables, and C_X is
+       budgeted term by term, including trim legs that are off, Miller and the
+       MIM bottom plate. Output devices run at 25 uA/um or more with both gates
+       AC-coupled, the calibration target is 11.5 dB, and f_X must reach
+       2.5 GHz at ss_hot.
+     - LNA study (C_X budget and f_X at ss_hot), then ``bw_3db`` in the LNA
+       schematic benches. On ``signoff/pending`` until then.
+   * - 2
+     - NF of the plain cascade at ss_hot
+     - The common-gate input stage alone reaches 5.23 dB at ss_hot (5.53 dB in
+       a second run), and the rough full chain 6.2 dB, against the
+       specification's 5 dB limit. An unfiltered 50 uA bias diode mirrored 40
+       times adds 1.6 to F.
+     - high
+     - NF is budgeted at ss_hot and 358 K with every term, bias mirrors and
+       termination included. The study compares the plain cascade, a
+       gm-boosted common gate and a noise-cancelling form. Every mirror gate
+       that feeds the signal path has an RC filter of a few MHz.
+     - LNA study (NF budget per form at ss_hot), then ``nf_1g`` in the LNA
+       schematic benches. On ``signoff/pending`` until then.
+   * - 3
+     - X as a voltage node
+     - A resistive load lets X swing 5 to 6 times the input, which gives an
+       IIP3 of about -10.9 dBm by hand. A 2 mS load simulated -4.3 dBm at
+       ss_hot, only 0.7 dB above the specification's -5 dBm limit.
+     - high
+     - v_x/v_in is a budgeted figure, and every form is judged on NF,
+       bandwidth and IIP3 together at ss_hot.
+     - LNA study (v_x/v_in and two-tone IIP3 per form at ss_hot), then
+       ``iip3`` in the LNA schematic benches. On ``signoff/pending`` until
+       then.
+   * - 4
+     - W/2 fault cannot fail S11
+     - At W/2 the current of M1 falls only from 1.20 to 1.04 mA, and S11 stays
+       at -16.8 to -12.6 dB, inside the specification's -10 dB limit. NF rises
+       by 0.6 to 2.6 dB.
+     - high
+     - The plan no longer states that W/2 halves the current. No fix for the
+       S11 entry, because the match is not weakened to catch a fault. The
+       entry stays and is listed as a known miss (see below).
+     - LNA study (W/2 case per form), then both fault entries in the LNA
+       layout step, where ``spec:nf_1g`` gates CI. On ``signoff/pending``
+       until then.
+   * - 5
+     - NF testbench reads wrong
+     - A resistor with ``temp=16.85`` is a 317 K source, so a true 5.25 dB
+       reads 4.98 dB. Counting the output termination makes a matched 6 dB pad
+       read 9.06 dB instead of 6.10 dB.
+     - high
+     - Source and output termination are noiseless (``noisy=0``), and the
+       post script adds 4 k T0 Rs times the gain squared at 290 K.
+     - LNA schematic benches, with the matched pad test held to
+       1 + (L - 1) T / 290 K within 0.05 dB at 27 C and 85 C. On
+       ``signoff/pending`` until then.
+   * - 6
+     - Two owners of the output current
+     - One trim step of about 0.17 mA moves the output about 65 mV, or 0.46 V
+       over seven codes, against a saturation window of about 0.28 V. The end
+       codes push a device into triode and the gain step drops to about 0 dB.
+     - medium
+     - The trim mirror is the one owner. The PMOS output gate is biased from
+       it (or the trim legs form the PMOS output device), and the NMOS follows
+       through its rppd feedback at DC.
+     - LNA study, with a run at every code and corner that checks saturation.
+       On ``signoff/pending`` until then.
+   * - 7
+     - Detector too weak for a 50 mV LSB
+     - The bare detector gives 17 mV/dB near -7 dBm output and 45 mV/dB near
+       -0.5 dBm, where the LNA compresses by about 1.5 dB. One LSB is then 1.1
+       to 3 dB (two to six trim codes), and the RF-off level moves 27 mV from
+       tt to ss_hot.
+     - high
+     - The detector is read against an RF-off replica, and a DC gain stage (or
+       a ladder span matched to the swing) makes one trim step worth one LSB
+       plus the trimmed comparator offset. This budget is checked at every
+       corner before the ADC is sized.
+     - Self-tuning, with the resolution budget and a detector slope run. On
+       ``signoff/pending`` until then.
+   * - 8
+     - Crossings miss slow, cold, low supply
+     - A PMOS diode load at gm/Id of 6 leaves M1 with 0.14 V of VDS at ss,
+       -40 C and 1.2 V, and 0.08 V at 1.14 V, which is about VDS,sat. The
+       crossing list never combined ss, -40 C and 1.14 V.
+     - medium
+     - The crossings add ss at -40 C and 1.14 V and ff at -40 C and 1.26 V.
+       ``bustle/analysis`` checks the headroom of every stacked path there.
+     - LNA study (headroom check), then the corner crossings. On
+       ``signoff/pending`` until then.
+   * - 9
+     - CI time and ngspice threads
+     - A transient of 200 PSP devices over 10,000 points took 68 s of CPU, and
+       the loop rows would take about 28 minutes on 8 cores. ngspice started
+       two threads per run even with ``OMP_NUM_THREADS=1``.
+     - medium
+     - ``num_threads`` is set to 1 in every configuration and every project
+       deck. The loop runs one short transient per code and converts the
+       settled level at DC, with a hold time constant of 30 ns or less.
+     - The thread setting is in place now. The loop timing comes with the
+       self-tuning work (see below).
+   * - 7.1
+     - Crossings run only the shortest bench
+     - For the LNA the shortest bench is ``op``, which reports only
+       ``idd_ma``. A device leaving saturation at ss, -40 C and 1.14 V lowers
+       the current, so ``idd`` passes while S21, NF, S11 and IIP3 go
+       unmeasured. ss at 85 C and 1.14 V is not on the list.
+     - high
+     - Not built yet. The crossing list gains ss at 85 C and 1.14 V, and every
+       LNA testbench is run once at each crossing, outside CI.
+     - Corner crossings. On ``signoff/pending`` until then.
+   * - 7.2
+     - Detector scale error over temperature
+     - A 10 % change in detector sensitivity or stage gain reads as about
+       0.4 dB of LNA gain. A weak-inversion pair gains 29 % in gm from 27 to
+       -40 C, about 1.1 dB or nearly three codes, against the specification's
+       limit of one code.
+     - high
+     - Not built yet. The loop uses one target for all corners, and the
+       replica detector sees a known RF amplitude through the same gain path.
+       Scale error enters the resolution budget.
+     - Self-tuning, with ``loop_code_error`` at every corner against the one
+       target. On ``signoff/pending`` until then.
+   * - 7.3
+     - Gain stage output beyond the supply
+     - A 0.2 dB trim step at 17 mV/dB is 3.4 mV, so reaching 60 mV takes a gain
+       of 17.6. The detector then sits 74 mV above its RF-off replica, and the
+       stage would have to deliver 1.3 V from 1.2 V.
+     - high
+     - Not built yet. The reference is taken near the target level, and output
+       range enters the budget before the LNA's trim steps are fixed.
+     - Self-tuning budget, worked before the LNA study fixes the trim steps.
+       On ``signoff/pending`` until then.
+   * - 7.4
+     - Stability only at the calibrated code
+     - At ff_cold calibration picks a low code (say 1, with K near 1.1). Code
+       7 adds about 3 dB of S21, and K falls to about 0.8, although users and
+       the loop apply that code.
+     - medium
+     - Not built yet. The ``sp`` testbench computes K and B1 at all eight
+       codes and reports the worst as ``k_min``. Every other figure stays at
+       the calibrated code.
+     - LNA schematic benches (``stability`` row). On ``signoff/pending`` until
+       then.
+
+Finding 4, the W/2 fault
+------------------------
+
+RS supplies about 5 mS of the 20 mS input conductance whatever M1 does, and its
+degeneration holds most of M1's current. S11 fails only below 10.4 mS of input
+conductance, which W/2 does not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Condition at W/2
+     - S11
+   * - replica holds the current
+     - -16.8 dB
+   * - gate held
+     - -16.3 dB
+   * - current halved
+     - -12.6 dB
+
+The ``spec:s11_band`` fault entry is therefore expected to survive. It stays as
+a ``[[fault]]`` entry and is listed as a known miss, with these figures, in
+``signoff/pending`` and here. The ``spec:nf_1g`` entry is the catch that gates
+CI, because NF rises by 0.6 to 2.6 dB (to 5.49 to 7.48 dB). The W/2 case is
+repeated for every form in the LNA study, because the share of RS depends on the
+form.
+
+Finding 9, threads and loop time
+--------------------------------
+
+Every configuration sets ``set num_threads=1`` in its ``[spice] init``, and so
+does every project deck (``benches/mirror.sp`` at this step). One loop run is
+timed in the self-tuning work before the 4 minute budget of ``selftune`` is
+fixed.
+
+Case 7.2, one target
+--------------------
+
+A target derived for each corner would pass ``loop_code_error`` in simulation,
+but a chip does not know its corner, so every corner must use the same target.
+The RF-off replica cancels only the offset. Driving the replica with a known RF
+amplitude through the same gain path cancels the scale error of the detector
+and the gain stage as well.
+
+Case 7.3, reference level
+-------------------------
+
+A square-law detector sits at its slope divided by 0.23 per dB above its
+RF-off level, so a steeper detector raises the level with the slope and does
+not help. A narrower ladder leaves a 3.4 mV step under a 10 mV comparator
+offset. With the reference near the target level, the stage amplifies only the
+departure from the target. Resolution and output range are then worked through
+together at every corner, before the smallest trim step of the LNA is fixed.

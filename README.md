@@ -1,0 +1,41 @@
+# BUSTLE
+
+BUSTLE is a library of analog layout primitives for the IHP SG13G2 1.2 V CMOS process and of the RF blocks built from them. Each primitive is an Hdl21 generator for its schematic and a KLayout script for its layout, and both read one frozen parameter set in `bustle/params`, so W, L, fingers, trim legs, dummies and ring are written once. The cell name is made from the parameters.
+
+The first cells are the 3-bit trim mirrors (NMOS and PMOS, each in its own tap ring with dummies at every row end) and the standalone guard ring with dummies. The inductorless wideband LNA with a trimmable bias, the RF detector, the 4-bit flash ADC and the self-tuning loop follow. The datasheets are in `doc/`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, and the faults |
+| KLayout with the kit's SG13_dev PCells | layout scripts |
+| ngspice 45 with the kit's models | benches |
+| Magic and Netgen | called by `signoff` |
+| Python 3.11 | the virtual environment in `.venv` (hdl21, ihp-hdl21, scikit-rf, numpy, klayout, pytest at pinned versions) |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification not yet built or met.
+
+## Use
+
+```
+make setup   # creates .venv and installs the project into it
+make         # builds every netlist and layout from source, then runs signoff run on every configuration
+make test    # builds, then runs the tests; this is the command that CI calls
+```
+
+`make check-rings` runs the ring and dummy check on every built layout. `.ci/run` is the CI script. It installs what it needs, runs the steps above with the time of each, prints `signoff/pending` and fails if any `signoff run` fails.
+
+| path | contents |
+|---|---|
+| `bustle/params` | parameter sets, cell names, rule values, row placement |
+| `bustle/schematic` | Hdl21 generators; `python -m bustle.schematic [CELL]` writes `build/netlist/CELL.spice` |
+| `bustle/layout` | KLayout scripts; `klayout -zz -r bustle/layout/run.py -rd cell=CELL` writes `build/gds/CELL.gds` |
+| `bustle/bench` | post scripts of the benches |
+| `bustle/checks` | the ring and dummy check |
+| `benches` | ngspice decks |
+| `signoff` | configurations, the locked limits, `pending` |
+| `tests` | pytest; `tests/cases` holds inputs written here, `tests/faults` the fault patches |
+| `doc` | datasheets and the design review table |
+
+The locked limits in `signoff/*.limits.toml` are copies. When the lock changes they are renewed with `rsync -rl --exclude pending ../shared/lock/ .` and committed.
