@@ -10,7 +10,7 @@ vout_n out_n 0 {vdd/2}
 vtn0 tn0 0 0
 vtn1 tn1 0 0
 vtn2 tn2 0 0
-xn iref_n out_n tn0 tn1 tn2 vdd vss trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s5x2
+xn iref_n out_n tn0 tn1 tn2 vdd vss trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s8x2
 
 * pmos trim mirror, sourcing into the output; its bits are active low
 iref_p iref_p 0 {iref}
@@ -18,7 +18,7 @@ vout_p out_p 0 {vdd/2}
 vtp0 tp0 0 {vdd}
 vtp1 tp1 0 {vdd}
 vtp2 tp2 0 {vdd}
-xp iref_p out_p tp0 tp1 tp2 vdd vss trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s8x2
+xp iref_p out_p tp0 tp1 tp2 vdd vss trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s12x2
 
 .control
 set num_threads=1
@@ -29,8 +29,8 @@ let reference = @iref_n[dc]
 echo "iref $&reference" > mirror_n.txt
 let reference = @iref_p[dc]
 echo "iref $&reference" > mirror_p.txt
-echo "cell trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s5x2" >> mirror_n.txt
-echo "cell trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s8x2" >> mirror_p.txt
+echo "cell trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s8x2" >> mirror_n.txt
+echo "cell trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s12x2" >> mirror_p.txt
 foreach code 0 1 2 3 4 5 6 7
   let high0 = ($code % 2) * $supply
   let high1 = (floor($code / 2) % 2) * $supply

@@ -9,8 +9,10 @@ release 3 an RF power detector, a 4-bit flash ADC and a self-tuning loop choose
 the trim code on chip.
 
 At this step the repository skeleton, the NMOS and PMOS 3-bit trim mirrors and
-the standalone guard ring with dummies are built and signed off in
-``signoff/primitives.toml``. The ``mirror`` testbench (``benches/mirror.sp``
+the standalone guard ring with dummies are built and run through
+``signoff run signoff/primitives.toml``. Its verdict is OPEN, because the
+extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of
+the tool (the datasheet of the primitives gives the reason). The ``mirror`` testbench (``benches/mirror.sp``
 with the post script ``bustle/bench/mirror.py``) and the ring and dummy check
 (``bustle/checks/rings.py``, run by ``make check-rings``) run with them.
 Nothing of the LNA, the detector or the ADC is built yet. A row whose cover
@@ -21,8 +23,8 @@ self-tuning.
 
 Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
 are the cases of the second review of the plan. These four cases were found by
-reading the plan and have not been simulated here, so their figures are
-estimates.
+reading the plan, and their figures are estimates. Apart from the trim
+mirrors' crossing runs in row 7.1, none of them has been simulated here.
 
 Findings
 --------
@@ -150,9 +152,13 @@ Findings
        the current, so ``idd`` passes while S21, NF, S11 and IIP3 go
        unmeasured. ss at 85 C and 1.14 V is not on the list.
      - high
-     - Not built yet. The crossing list gains ss at 85 C and 1.14 V, and every
-       LNA testbench is run once at each crossing, outside CI.
-     - Corner crossings. On ``signoff/pending`` until then.
+     - Not built yet for the LNA. The crossing list gains ss at 85 C and
+       1.14 V, and every LNA testbench is run once at each crossing, outside
+       CI. The trim mirrors, whose only bench is ``mirror``, were run at
+       every crossing including ss at 85 C and 1.14 V. The full-scale error
+       reached 6.3 % at ss, -40 C and 1.14 V, and wider switches mended it
+       (the primitives datasheet, section on crossings).
+     - Corner crossings for the LNA. On ``signoff/pending`` until then.
    * - 7.2
      - Detector scale error over temperature
      - A 10 % change in detector sensitivity or stage gain reads as about

@@ -17,7 +17,7 @@ Each leg reaches ``out`` through a series switch. The switches run in saturation
 
 The reference is given in fingers rather than in units, so that a unit can carry several times the reference current. With the reference current of 50 uA into two fingers and eight fingers a unit, one unit carries 200 uA. Eight fixed units and the seven trim units then give 1.6 mA at code 0 and 3.0 mA at code 7. That is inside the LNA's budget of about 3.75 mA for its output stage, and it lets up to 120 um of output device run at 25 uA/um. One code step is 1/8 to 1/15 of the stage current, so with the output transconductance rising as a power of the current between 0.5 and 1 each step is worth 0.3 to 1 dB of gain.
 
-The mirror devices use L = 0.5 um for output resistance and matching. They run at 20 uA/um (NMOS, 1.25 um fingers) and 10 uA/um (PMOS, 2.5 um fingers). The switches use L = 0.13 um, with 10 um (NMOS) and 16 um (PMOS) a unit, which keeps the cascode's VGS low enough that the units stay well in saturation with the output at mid-supply.
+The mirror devices use L = 0.5 um for output resistance and matching. They run at 20 uA/um (NMOS, 1.25 um fingers) and 10 uA/um (PMOS, 2.5 um fingers). The switches use L = 0.13 um, with 16 um (NMOS) and 24 um (PMOS) a unit. A wide switch keeps the cascode's VGS low, so the units' drains stay close to the reference diode's voltage. The widths were raised from 10 and 16 um after a crossing run of the bench on the extracted netlists of those earlier cells (``..._s5x2`` and ``..._s8x2``), in which the narrower switches left the full-scale current 6.3 % (NMOS) and 5.4 % (PMOS) low at ss, -40 C and 1.14 V.
 
 .. list-table:: Signed-off trim mirrors
    :header-rows: 1
@@ -29,20 +29,20 @@ The mirror devices use L = 0.5 um for output resistance and matching. They run a
      - fixed units
      - switch a unit
      - area (um2)
-   * - ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s5x2``
+   * - ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s8x2``
      - NMOS 1.25/0.5 um
      - 2 fingers
      - 8 fingers
      - 8
-     - 2 x 5.0/0.13 um
-     - 2667
-   * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s8x2``
+     - 2 x 8.0/0.13 um
+     - 3055
+   * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s12x2``
      - PMOS 2.5/0.5 um
      - 2 fingers
      - 8 fingers
      - 8
-     - 2 x 8.0/0.13 um
-     - 3279
+     - 2 x 12.0/0.13 um
+     - 3798
 
 Ports
 ~~~~~
@@ -93,46 +93,46 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
      - full-scale error (%)
    * - NMOS
      - tt
-     - 1.584
-     - 2.970
-     - 0.990
-     - 0.990
-     - -1.00
+     - 1.601
+     - 3.001
+     - 1.000
+     - 1.000
+     - 0.05
    * - NMOS
      - ss_hot
-     - 1.553
-     - 2.913
-     - 0.971
-     - 0.971
-     - -2.91
+     - 1.571
+     - 2.946
+     - 0.982
+     - 0.982
+     - -1.79
    * - NMOS
      - ff_cold
-     - 1.616
-     - 3.030
-     - 1.010
-     - 1.010
-     - 0.99
+     - 1.632
+     - 3.060
+     - 1.020
+     - 1.020
+     - 1.99
    * - PMOS
      - tt
-     - 1.556
-     - 2.917
-     - 0.972
-     - 0.972
-     - -2.76
+     - 1.563
+     - 2.932
+     - 0.977
+     - 0.977
+     - -2.28
    * - PMOS
      - ss_hot
-     - 1.541
-     - 2.889
-     - 0.963
-     - 0.963
-     - -3.71
+     - 1.551
+     - 2.908
+     - 0.969
+     - 0.969
+     - -3.06
    * - PMOS
      - ff_cold
-     - 1.569
-     - 2.942
-     - 0.981
-     - 0.981
-     - -1.94
+     - 1.575
+     - 2.953
+     - 0.984
+     - 0.984
+     - -1.56
 
 .. list-table:: Mismatch, 30 samples at tt
    :header-rows: 1
@@ -142,20 +142,66 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
      - largest step, greatest (LSB)
      - full-scale error, mean and sigma (%)
    * - NMOS
-     - 0.914
-     - 1.063
-     - -0.78, 2.69
+     - 0.924
+     - 1.074
+     - 0.27, 2.73
    * - PMOS
-     - 0.947
-     - 1.003
-     - -2.95, 0.74
+     - 0.952
+     - 1.008
+     - -2.47, 0.75
 
 Every binding row (steps between 0.5 and 1.5 LSB) is met at the three corners and over the samples with a margin of more than 0.4 LSB. The full-scale error stays inside the ±5 % stretch row at the corners. Over mismatch the NMOS mirror's full-scale current has a sigma of 2.7 %, set by the reference pair's small area (2 x 1.25 um x 0.5 um). That row is judged at the corners only, and a larger reference would be the remedy if the LNA needs a tighter absolute current.
+
+Supply and temperature crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification holds from -40 to 85 C and from 1.14 to 1.26 V. Outside CI, the bench was run on the extracted netlists at the crossings of the slow and fast processes with both temperature ends and both supply ends (``signoff sim signoff/primitives.toml mirror --corner ss_hot --at temp=-40,85 --at vdd=1.14,1.2 --samples 0``, and the same with ``--corner ff_cold`` and ``vdd=1.14,1.26``). The output is held at VDD/2 in each. The mirrors have no resistor or capacitor, so the crossings of the passives do not apply.
+
+.. list-table:: Crossings, full-scale error (%) and smallest step (LSB)
+   :header-rows: 1
+
+   * - process, temperature, supply
+     - NMOS error
+     - NMOS step
+     - PMOS error
+     - PMOS step
+   * - ss, -40 C, 1.14 V
+     - -4.80
+     - 0.952
+     - -4.61
+     - 0.954
+   * - ss, -40 C, 1.2 V
+     - -3.11
+     - 0.969
+     - -3.63
+     - 0.964
+   * - ss, 85 C, 1.14 V
+     - -3.09
+     - 0.969
+     - -3.94
+     - 0.961
+   * - ff, -40 C, 1.26 V
+     - 3.24
+     - 1.032
+     - -1.03
+     - 0.990
+   * - ff, 85 C, 1.14 V
+     - 1.29
+     - 1.013
+     - -1.77
+     - 0.982
+   * - ff, 85 C, 1.26 V
+     - 3.34
+     - 1.033
+     - -0.80
+     - 0.992
+
+The smallest step is also the largest at each crossing, within 0.001 LSB. Slow, cold and low supply is the worst case, because the switches' VGS is highest there and the units' drains sit lowest. The full-scale error there is 0.2 % inside the stretch row, which is the least margin of the cell.
 
 Hand value of the full-scale current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At code 7, 15 units of 8 fingers against a reference of 2 fingers give a width ratio of 60, so the hand value is 60 x 50 uA = 3.000 mA for both mirrors. The bench at tt gives 2.970 mA (NMOS, 1.0 % low) and 2.917 mA (PMOS, 2.8 % low). The difference is the drain voltage of the units, which sit one switch VGS below the switch gate while the reference diode sits at its own VGS, acting through the finite output resistance of the 0.5 um devices. A factor of 2 in the ratio, a swapped bit or a reversed current would show as an error of tens of percent or as unequal steps. The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins whose steps are exactly one LSB.
+At code 7, 15 units of 8 fingers against a reference of 2 fingers give a width ratio of 60, so the hand value is 60 x 50 uA = 3.000 mA for both mirrors. The bench at tt gives 3.001 mA (NMOS, 0.05 % high) and 2.932 mA (PMOS, 2.3 % low). The difference is the drain voltage of the units, which sit one switch VGS below the switch gate while the reference diode sits at its own VGS, acting through the finite output resistance of the 0.5 um devices. A factor of 2 in the ratio, a swapped bit or a reversed current would show as an error of tens of percent or as unequal steps. The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins whose steps are exactly one LSB.
 
 Guard ring with dummies
 -----------------------

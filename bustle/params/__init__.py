@@ -116,8 +116,8 @@ def register(params):
     return params
 
 
-TRIM_MIRROR_N = register(TrimMirror(polarity="n", switch_w=5.0))
-TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=8.0))
+TRIM_MIRROR_N = register(TrimMirror(polarity="n", switch_w=8.0))
+TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=12.0))
 RING_P = register(GuardRing(ring="p"))
 RING_N = register(GuardRing(ring="n", width=1.0))
 
