@@ -4,13 +4,16 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CELLS := $(shell python3 -c "from bustle.params import CELLS; print(' '.join(CELLS))" 2>/dev/null)
+ifeq ($(strip $(CELLS)),)
+$(error bustle.params lists no cells or does not load)
+endif
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := primitives lna selftune
 
 .PHONY: all setup build netlists layouts signoff check-rings test clean
 
-all: build signoff
+all: setup build signoff
 
 setup: .venv/done
 

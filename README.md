@@ -19,10 +19,11 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Only a last li
 ## Use
 
 ```
-make setup   # creates .venv and installs the project into it
 make         # builds every netlist and layout from source, then runs signoff run on every configuration
 make test    # builds, then runs the tests; this is the command that CI calls
 ```
+
+Either command first creates `.venv` and installs the project into it (`make setup`).
 
 `make check-rings` runs the ring and dummy check on every built layout. `.ci/run` is the CI script. It installs what it needs, runs the steps above with the time of each, prints `signoff/pending` and fails if any `signoff run` fails.
 
@@ -38,4 +39,4 @@ make test    # builds, then runs the tests; this is the command that CI calls
 | `tests` | pytest; `tests/cases` holds inputs written here, `tests/faults` the fault patches |
 | `doc` | datasheets and the design review table |
 
-The locked limits in `signoff/*.limits.toml` are copies. When the lock changes they are renewed with `rsync -rl --exclude pending ../shared/lock/ .` and committed.
+The limits in `signoff/*.limits.toml` are copies of the locked specification. When the lock changes they are copied again by hand and committed, and `signoff lock` (also part of every `signoff run`) compares them with the lock.
