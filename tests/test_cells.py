@@ -60,3 +60,10 @@ def test_ring_cell_schematic_has_one_net():
     assert ports == ["vss"]
     assert len(devices) == RING_P.dummies
     assert all(set(terminals.split()) == {"vss"} for terminals in devices)
+
+
+def test_primitives_configuration_lists_every_cell():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(CELLS)

@@ -141,6 +141,7 @@ def test_deck_on_ideal_mirrors(tmp_path):
         pytest.fail("ngspice is not on PATH")
     deck = (ROOT / "benches" / "mirror.sp").read_text().replace("{vdd/2}", "0.6").replace("{vdd}", "1.2")
     stand_ins = (ROOT / "tests" / "cases" / "mirror_ideal.sp").read_text()
+    stand_ins = stand_ins.replace("NMOS_MIRROR", TRIM_MIRROR_N.name).replace("PMOS_MIRROR", TRIM_MIRROR_P.name)
     (tmp_path / "run.sp").write_text(deck.replace(".control", stand_ins + "\n.control", 1))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "HOME": str(tmp_path)}, timeout=120)
