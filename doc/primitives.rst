@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-Every figure on this page comes from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the extracted netlists of the cells, with its own run folder ``build/signoff/primitives``, unless a line names another run. The corners are those of the specification (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C, all at 1.2 V), and the mismatch rows use 30 samples at tt with the fixed seeds of ``signoff``.
+Every figure on this page comes from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the netlists that it extracts from the layouts with wire resistance and capacitance (``parasitics = "rc"``), unless a line names another run. The tables of each run are left in ``build/signoff/primitives/spec/mirror``. The corners are those of the specification (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C, all at 1.2 V), and the mismatch rows use 30 samples at tt with the fixed seeds of ``signoff``.
 
 3-bit trim mirror
 -----------------
@@ -93,46 +93,46 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
      - full-scale error (%)
    * - NMOS
      - tt
-     - 1.601
-     - 3.001
+     - 1.603
+     - 3.000
+     - 0.996
      - 1.000
-     - 1.000
-     - 0.05
+     - 0.01
    * - NMOS
      - ss_hot
-     - 1.571
-     - 2.946
-     - 0.982
-     - 0.982
-     - -1.79
+     - 1.572
+     - 2.943
+     - 0.977
+     - 0.980
+     - -1.91
    * - NMOS
      - ff_cold
-     - 1.632
-     - 3.060
-     - 1.020
-     - 1.020
-     - 1.99
+     - 1.636
+     - 3.062
+     - 1.016
+     - 1.021
+     - 2.07
    * - PMOS
      - tt
-     - 1.563
-     - 2.932
-     - 0.977
-     - 0.977
-     - -2.28
+     - 1.568
+     - 2.939
+     - 0.978
+     - 0.981
+     - -2.02
    * - PMOS
      - ss_hot
-     - 1.551
-     - 2.908
+     - 1.553
+     - 2.911
      - 0.969
-     - 0.969
-     - -3.06
+     - 0.971
+     - -2.96
    * - PMOS
      - ff_cold
-     - 1.575
-     - 2.953
-     - 0.984
-     - 0.984
-     - -1.56
+     - 1.581
+     - 2.965
+     - 0.987
+     - 0.991
+     - -1.16
 
 .. list-table:: Mismatch, 30 samples at tt
    :header-rows: 1
@@ -142,13 +142,13 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
      - largest step, greatest (LSB)
      - full-scale error, mean and sigma (%)
    * - NMOS
-     - 0.924
-     - 1.074
-     - 0.27, 2.73
+     - 0.920
+     - 1.073
+     - 0.23, 2.71
    * - PMOS
-     - 0.952
-     - 1.008
-     - -2.47, 0.75
+     - 0.954
+     - 1.010
+     - -2.20, 0.74
 
 Every binding row (steps between 0.5 and 1.5 LSB) is met at the three corners and over the samples with a margin of more than 0.4 LSB. The full-scale error stays inside the ±5 % stretch row at the corners. Over mismatch the NMOS mirror's full-scale current has a sigma of 2.7 %, set by the reference pair's small area (2 x 1.25 um x 0.5 um). That row is judged at the corners only, and a larger reference would be the remedy if the LNA needs a tighter absolute current.
 
@@ -166,42 +166,47 @@ The specification holds from -40 to 85 C and from 1.14 to 1.26 V. Outside CI, th
      - PMOS error
      - PMOS step
    * - ss, -40 C, 1.14 V
-     - -4.80
-     - 0.952
-     - -4.61
-     - 0.954
+     - -4.78
+     - 0.948
+     - -4.52
+     - 0.953
    * - ss, -40 C, 1.2 V
-     - -3.11
-     - 0.969
-     - -3.63
-     - 0.964
+     - -3.05
+     - 0.966
+     - -3.38
+     - 0.965
    * - ss, 85 C, 1.14 V
-     - -3.09
-     - 0.969
-     - -3.94
-     - 0.961
+     - -3.26
+     - 0.963
+     - -4.03
+     - 0.957
+   * - ff, -40 C, 1.14 V
+     - 0.67
+     - 1.002
+     - -1.84
+     - 0.980
    * - ff, -40 C, 1.26 V
-     - 3.24
-     - 1.032
-     - -1.03
-     - 0.990
+     - 3.35
+     - 1.029
+     - -0.58
+     - 0.992
    * - ff, 85 C, 1.14 V
-     - 1.29
-     - 1.013
-     - -1.77
+     - 1.13
+     - 1.007
+     - -1.58
      - 0.982
    * - ff, 85 C, 1.26 V
-     - 3.34
-     - 1.033
-     - -0.80
-     - 0.992
+     - 3.26
+     - 1.029
+     - -0.48
+     - 0.993
 
-The smallest step is also the largest at each crossing, within 0.001 LSB. Slow, cold and low supply is the worst case, because the switches' VGS is highest there and the units' drains sit lowest. The full-scale error there is 0.2 % inside the stretch row, which is the least margin of the cell.
+The largest step at each crossing is at most 0.005 LSB above the smallest. Slow, cold and low supply is the worst case, because the switches' VGS is highest there and the units' drains sit lowest. The full-scale error there is 0.2 % inside the stretch row, which is the least margin of the cell.
 
 Hand value of the full-scale current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At code 7, 15 units of 8 fingers against a reference of 2 fingers give a width ratio of 60, so the hand value is 60 x 50 uA = 3.000 mA for both mirrors. The bench at tt gives 3.001 mA (NMOS, 0.05 % high) and 2.932 mA (PMOS, 2.3 % low). The difference is the drain voltage of the units, which sit one switch VGS below the switch gate while the reference diode sits at its own VGS, acting through the finite output resistance of the 0.5 um devices. A factor of 2 in the ratio, a swapped bit or a reversed current would show as an error of tens of percent or as unequal steps. The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins whose steps are exactly one LSB.
+At code 7, 15 units of 8 fingers against a reference of 2 fingers give a width ratio of 60, so the hand value is 60 x 50 uA = 3.000 mA for both mirrors. The bench at tt gives 3.000 mA (NMOS, 0.01 % high) and 2.939 mA (PMOS, 2.0 % low). The difference is the drain voltage of the units, which sit one switch VGS below the switch gate while the reference diode sits at its own VGS, acting through the finite output resistance of the 0.5 um devices. A factor of 2 in the ratio, a swapped bit or a reversed current would show as an error of tens of percent or as unequal steps. The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins whose steps are exactly one LSB.
 
 Guard ring with dummies
 -----------------------

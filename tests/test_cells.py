@@ -1,4 +1,5 @@
 import re
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -63,7 +64,5 @@ def test_ring_cell_schematic_has_one_net():
 
 
 def test_primitives_configuration_lists_every_cell():
-    import tomllib
-
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(CELLS)

@@ -3,18 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bustle.params import ring_type
-
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "psd": (14, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "nwell": (31, 0),
-}
+from bustle.params import LAYERS, ring_type
 
 CONDUCTORS = ["gatpoly", "cont", "metal1", "via1", "metal2"]
 

@@ -1,19 +1,7 @@
 import klayout.db as db
 
-from bustle.params import RULES, snap
+from bustle.params import LAYERS, RULES, snap
 
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "metal1_pin": (8, 2),
-    "psd": (14, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "metal2_pin": (10, 2),
-    "nwell": (31, 0),
-}
 
 
 def new_layout():

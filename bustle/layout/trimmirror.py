@@ -1,6 +1,6 @@
 from bustle.params import RULES, TrimMirror, snap
 from bustle.params.placement import mirror_row, switch_row
-from bustle.layout.draw import contacts, pin, poly_contact, rect, ring, via1
+from bustle.layout.draw import pin, poly_contact, rect, ring, via1
 from bustle.layout.rows import column_wire, draw_row, gate_bar
 
 TRACK_SPACE = 0.3

@@ -2,6 +2,20 @@ from dataclasses import dataclass, fields
 
 GRID = 0.005
 
+# gds layer and datatype
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "metal2_pin": (10, 2),
+    "nwell": (31, 0),
+}
+
 # rule values the layout scripts draw to (um)
 RULES = {
     "activ_width": 0.15,
