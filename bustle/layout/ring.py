@@ -1,4 +1,4 @@
-from bustle.params import GuardRing, snap
+from bustle.params import RULES, GuardRing, snap
 from bustle.layout.draw import pin, poly_contact, rect, ring
 from bustle.layout.rows import column_wire, device, finger_pitch, EDGE
 
@@ -16,7 +16,7 @@ def draw(cell, params: GuardRing):
     columns = [EDGE + index * pitch for index in range(params.dummies + 1)]
     contact_y = -0.39
     for index in range(params.dummies):
-        gate_x = snap(columns[index] + 0.19)
+        gate_x = snap(columns[index] + RULES["cont_size"] / 2 + RULES["cont_to_gate"])
         rect(cell, "gatpoly", gate_x, contact_y, gate_x + params.dummy_l, -0.1)
         poly_contact(cell, gate_x + params.dummy_l / 2, contact_y)
     rect(cell, "metal1", columns[0] - 0.13, contact_y - 0.185, columns[-1] + 0.13, contact_y + 0.185)

@@ -1,16 +1,14 @@
-import sys
 from pathlib import Path
 
 import hdl21 as h
 import ihp_hdl21
 
 from bustle.params import GuardRing, TrimMirror, lookup
+from bustle.schematic.ring import guard_ring
+from bustle.schematic.trimmirror import trim_mirror
 
 
 def generator(params):
-    from bustle.schematic.ring import guard_ring
-    from bustle.schematic.trimmirror import trim_mirror
-
     if isinstance(params, TrimMirror):
         return trim_mirror(params)
     if isinstance(params, GuardRing):
