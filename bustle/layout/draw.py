@@ -3,7 +3,6 @@ import klayout.db as db
 from bustle.params import LAYERS, RULES, snap
 
 
-
 def new_layout():
     layout = db.Layout()
     layout.technology_name = "sg13g2"

@@ -14,9 +14,6 @@ class Row:
     """Geometry of a drawn row of two-finger devices with a one-finger dummy at each end."""
     columns: list = field(default_factory=list)
     gates: list = field(default_factory=list)
-    pitch: float = 0.0
-    width: float = 0.0
-    length: float = 0.0
     left: float = 0.0
     right: float = 0.0
 
@@ -44,7 +41,7 @@ def draw_row(cell, polarity, width, length, labels, inner, outer, rail, x0=0.0, 
     outer; the dummies' far columns take rail.
     """
     pitch = finger_pitch(length)
-    row = Row(pitch=pitch, width=width, length=length)
+    row = Row()
     gate_offset = EDGE + RULES["cont_size"] / 2 + RULES["cont_to_gate"]
 
     # left dummy

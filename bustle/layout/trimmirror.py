@@ -1,7 +1,7 @@
 from bustle.params import RULES, TrimMirror, snap
 from bustle.params.placement import mirror_row, switch_row
 from bustle.layout.draw import pin, poly_contact, rect, ring, via1
-from bustle.layout.rows import column_wire, draw_row, gate_bar
+from bustle.layout.rows import column_wire, draw_row, finger_pitch, gate_bar
 
 TRACK_SPACE = 0.3
 MARGIN = 0.6
@@ -69,7 +69,7 @@ def draw(cell, params: TrimMirror):
 
     # switch row beside the mirror row and above the tracks, so that no two column wires cross
     switch_labels = switch_row(params)
-    pitch_sw = snap(RULES["cont_size"] + 2 * RULES["cont_to_gate"] + params.switch_l)
+    pitch_sw = finger_pitch(params.switch_l)
     x0 = snap(mirror.right + 1.5)
     y0 = snap(max(span[1] for span in lower.values()) + 0.8)
     switches = draw_row(cell, params.polarity, params.switch_w, params.switch_l, switch_labels,

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 GRID = 0.005
 
@@ -153,7 +153,3 @@ def ring_type(name):
     if name.startswith("ring_n_"):
         return "n"
     return None
-
-
-def as_dict(params):
-    return {field.name: getattr(params, field.name) for field in fields(params)}
