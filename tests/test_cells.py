@@ -5,15 +5,20 @@ from pathlib import Path
 
 import pytest
 
-from bustle.params import CELLS, RING_P, TRIM_MIRROR_N, TrimMirror, lookup, ring_type
-from bustle.params.placement import common_centroid, mirror_row, switch_row
+from dataclasses import fields, replace
+
+from bustle.params import CELLS, RING_P, TRIM_MIRROR_N, TrimMirror, lookup, register, ring_type
+from bustle.params.placement import common_centroid, point_symmetric, rows, split_rows, unit_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
+MIRRORS = [params for params in CELLS.values() if isinstance(params, TrimMirror)]
 
 
-def centroid(order, label):
-    positions = [index for index, name in enumerate(order) if name == label]
-    return sum(positions) / len(positions)
+def centroid(orders, label):
+    """Centre of a label's pairs, with each row centred on x = 0."""
+    points = [(index - (len(order) - 1) / 2, row)
+              for row, order in enumerate(orders) for index, name in enumerate(order) if name == label]
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
 
 
 def test_cell_names_are_unique_and_known():
@@ -25,30 +30,64 @@ def test_cell_names_are_unique_and_known():
         lookup("trimmirror_nokit")
 
 
+def test_register_refuses_a_name_it_holds():
+    with pytest.raises(ValueError, match="twice"):
+        register(TRIM_MIRROR_N)
+
+
+@pytest.mark.parametrize("field", [field.name for field in fields(TrimMirror)])
+def test_every_mirror_parameter_is_in_the_name(field):
+    value = getattr(TRIM_MIRROR_N, field)
+    other = "p" if isinstance(value, str) else value * 2
+    assert replace(TRIM_MIRROR_N, **{field: other}).name != TRIM_MIRROR_N.name
+
+
 def test_ring_types_from_names():
     assert ring_type(TRIM_MIRROR_N.name) == "p"
     assert ring_type("trimmirror_p_x") == "n"
     assert ring_type("lna") is None
 
 
-@pytest.mark.parametrize("params", [p for p in CELLS.values() if isinstance(p, TrimMirror)])
-def test_rows_are_common_centroid(params):
-    for order in (mirror_row(params), switch_row(params)):
-        middle = (len(order) - 1) / 2
-        assert order == order[::-1]
-        for label in set(order):
-            assert centroid(order, label) == pytest.approx(middle)
+@pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
+def test_mirror_array_is_common_centroid_in_two_dimensions(params):
+    orders = [row.labels for row in rows(params) if row.kind == "mirror"]
+    middle = len(orders) // 2
+    assert len(orders) == params.mirror_rows
+    assert orders[middle][len(orders[middle]) // 2] == "ref"
+    for label in set(sum(orders, ())):
+        assert centroid(orders, label) == pytest.approx((0, middle))
 
 
-def test_row_counts_follow_the_units():
-    counts = Counter(mirror_row(TRIM_MIRROR_N))
-    pairs = TRIM_MIRROR_N.unit_fingers // 2
-    assert counts == {"ref": 1, "fixed": 8 * pairs, "leg0": pairs, "leg1": 2 * pairs, "leg2": 4 * pairs}
+@pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
+def test_rows_hold_every_unit(params):
+    plan = rows(params)
+    mirror = Counter(label for row in plan if row.kind == "mirror" for label in row.labels)
+    switches = Counter(label for row in plan if row.name.startswith("switch") for label in row.labels)
+    cascodes = Counter(label for row in plan if row.name.startswith("cascode") for label in row.labels)
+    pairs = params.unit_fingers // 2
+    assert mirror == {"ref": params.reference_fingers // 2, **unit_pairs(params)}
+    assert switches == unit_pairs(params)
+    assert cascodes == {"out": params.units * pairs}
+    assert unit_pairs(params) == {"fixed": 8 * pairs, "leg0": pairs, "leg1": 2 * pairs, "leg2": 4 * pairs}
+
+
+def test_switch_rows_take_equal_shares_in_reverse_order():
+    first, second = split_rows({"a": 4, "b": 2}, 2)
+    assert first == second[::-1]
+    assert Counter(first) == {"a": 2, "b": 1}
+    with pytest.raises(ValueError):
+        split_rows({"a": 3}, 2)
 
 
 def test_two_odd_groups_cannot_share_the_centre():
     with pytest.raises(ValueError):
         common_centroid({"a": 1, "b": 3})
+
+
+@pytest.mark.parametrize("counts, number", [({"a": 3}, 3), ({"a": 4}, 2), ({"a": 5}, 5)])
+def test_arrays_that_cannot_be_point_symmetric_fail(counts, number):
+    with pytest.raises(ValueError):
+        point_symmetric(counts, "ref", number)
 
 
 def test_ring_cell_schematic_has_one_net():

@@ -1,43 +1,83 @@
+import math
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from bustle.params import lookup
+
+BAND = 0.01
+SPAN = 0.05
+SPAN_POINTS = 5
 
 
 class TableError(ValueError):
     pass
 
 
+def finite(text, number, line):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise TableError(f"line {number}: cannot read {line!r}") from error
+    if not math.isfinite(value):
+        raise TableError(f"line {number}: {line!r} is not a finite number")
+    return value
+
+
 def read_table(text):
-    """Parse a mirror table: 'iref A', 'cell NAME' and one 'code N AMPS' line per code."""
-    iref = cell = None
+    """Parse a mirror table: 'iref A', 'vdd V', 'cell NAME' and one 'code N AMPS' line per code."""
+    iref = vdd = cell = None
     currents = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        try:
-            if words[0] == "iref" and len(words) == 2:
-                iref = float(words[1])
-            elif words[0] == "cell" and len(words) == 2:
-                cell = words[1]
-            elif words[0] == "code" and len(words) == 3:
+        if words[0] == "iref" and len(words) == 2:
+            iref = finite(words[1], number, line)
+        elif words[0] == "vdd" and len(words) == 2:
+            vdd = finite(words[1], number, line)
+        elif words[0] == "cell" and len(words) == 2:
+            cell = words[1]
+        elif words[0] == "code" and len(words) == 3:
+            try:
                 code = int(words[1])
-                if code in currents:
-                    raise TableError(f"line {number}: code {code} given twice")
-                currents[code] = float(words[2])
-            else:
-                raise TableError(f"line {number}: cannot read {line!r}")
-        except ValueError as error:
-            if isinstance(error, TableError):
-                raise
-            raise TableError(f"line {number}: cannot read {line!r}") from error
-    if iref is None or cell is None:
-        raise TableError("table lacks its iref or cell line")
+            except ValueError as error:
+                raise TableError(f"line {number}: cannot read {line!r}") from error
+            if code in currents:
+                raise TableError(f"line {number}: code {code} given twice")
+            currents[code] = finite(words[2], number, line)
+        else:
+            raise TableError(f"line {number}: cannot read {line!r}")
+    if iref is None or vdd is None or cell is None:
+        raise TableError("table lacks its iref, vdd or cell line")
     if iref <= 0:
         raise TableError(f"reference current {iref} is not positive")
-    return iref, cell, currents
+    if vdd <= 0:
+        raise TableError(f"supply {vdd} is not positive")
+    return iref, vdd, cell, currents
+
+
+def read_sweep(text, column):
+    """Parse a wrdata sweep: a header naming the sweep and the current column, then 'volts amps' rows."""
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise TableError("sweep is empty")
+    number, header = lines[0]
+    if header.split() != ["v-sweep", column]:
+        raise TableError(f"line {number}: header {header!r} is not 'v-sweep {column}'")
+    points = {}
+    for number, line in lines[1:]:
+        words = line.split()
+        if len(words) != 2:
+            raise TableError(f"line {number}: cannot read {line!r}")
+        volts, amps = (finite(word, number, line) for word in words)
+        if volts in points:
+            raise TableError(f"line {number}: {volts} V given twice")
+        points[volts] = amps
+    voltages = np.array(sorted(points))
+    return voltages, np.array([points[volts] for volts in voltages])
 
 
 def figures(iref, params, currents):
@@ -59,15 +99,80 @@ def figures(iref, params, currents):
     }
 
 
+def edge(voltages, deviation, middle, side):
+    """Where the deviation first crosses the band, walking away from mid-supply on one side."""
+    if side < 0:
+        order = np.flatnonzero(voltages < middle)[::-1]
+    else:
+        order = np.flatnonzero(voltages > middle)
+    inner_volts, inner_deviation = middle, 0.0
+    for index in order:
+        if deviation[index] > BAND:
+            fraction = (BAND - inner_deviation) / (deviation[index] - inner_deviation)
+            return inner_volts + fraction * (voltages[index] - inner_volts)
+        inner_volts, inner_deviation = voltages[index], deviation[index]
+    return inner_volts
+
+
+def compliance(voltages, currents, vdd, polarity):
+    """Window of out within 1 % of the mid-supply current, and Rout around mid-supply (kohm)."""
+    middle = vdd / 2
+    span = np.abs(voltages - middle) <= SPAN + 1e-9
+    if voltages[0] >= middle - SPAN or voltages[-1] <= middle + SPAN:
+        raise TableError(f"sweep {voltages[0]:g} to {voltages[-1]:g} V does not reach past "
+                         f"{middle:g} +- {SPAN:g} V")
+    if span.sum() < SPAN_POINTS:
+        raise TableError(f"sweep has {span.sum()} points within {middle:g} +- {SPAN:g} V, "
+                         f"fewer than {SPAN_POINTS}")
+    current_middle = float(np.interp(middle, voltages, currents))
+    if current_middle <= 0:
+        raise TableError(f"current at {middle:g} V is {current_middle:g} A, not in the cell's own direction")
+    deviation = np.abs(currents / current_middle - 1)
+    low = edge(voltages, deviation, middle, -1)
+    high = edge(voltages, deviation, middle, +1)
+
+    # headroom from the cell's own rail
+    headroom = voltages[span] if polarity == "n" else vdd - voltages[span]
+    headroom = headroom - headroom.mean()
+
+    # relative to one point, so that a flat table gives a slope of exactly zero
+    change = currents[span] - currents[span][0]
+    slope = np.sum(headroom * (change - change.mean())) / np.sum(headroom ** 2)
+    rout = math.inf if slope == 0 else 1e-3 / slope
+    return {"middle_current": current_middle, "window_low": low, "window_high": high, "rout": rout}
+
+
+def cell_figures(table_text, sweep_text):
+    iref, vdd, cell, currents = read_table(table_text)
+    params = lookup(cell)
+    values = figures(iref, params, currents)
+    code = (1 << params.bits) - 1
+    column = "sink" if params.polarity == "n" else "source"
+    voltages, sweep = read_sweep(sweep_text, column)
+    window = compliance(voltages, sweep, vdd, params.polarity)
+    polarity = params.polarity
+    values[f"fullscale_{polarity}_ma"] = 1e3 * currents[code]
+    values[f"window_low_{polarity}_v"] = window["window_low"]
+    values[f"window_high_{polarity}_v"] = window["window_high"]
+    values[f"rout_{polarity}_kohm"] = window["rout"]
+    return cell, values
+
+
 def main(folder):
     tables = sorted(Path(folder).glob("mirror_*.txt"))
     if not tables:
         raise SystemExit(f"no mirror tables in {folder}")
     for path in tables:
-        iref, cell, currents = read_table(path.read_text())
-        values = figures(iref, lookup(cell), currents)
+        sweep = path.with_name(path.name.replace("mirror_", "sweep_", 1))
+        if not sweep.is_file():
+            raise TableError(f"{path.name} has no sweep {sweep.name}")
+        try:
+            cell, values = cell_figures(path.read_text(), sweep.read_text())
+        except TableError as error:
+            raise TableError(f"{path.name} or {sweep.name}: {error}") from error
         print(f"* {cell}")
         for name, value in values.items():
+            # a flat sweep prints rout as inf, which signoff reads as no figure at all
             print(f"{name} = {value:.5g}")
 
 

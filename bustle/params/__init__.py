@@ -77,6 +77,10 @@ class GuardRing:
         return (f"ring_{self.ring}_w{number(self.width)}_d{self.dummies}"
                 f"_{number(self.dummy_w)}x{number(self.dummy_l)}")
 
+    @property
+    def rail(self):
+        return "vss" if self.ring == "p" else "vdd"
+
 
 @dataclass(frozen=True)
 class TrimMirror:
@@ -89,22 +93,50 @@ class TrimMirror:
     bits: int = 3
     switch_w: float = 2.0
     switch_l: float = 0.13
-    switch_fingers: int = 2
+    cascode_w: float = 4.0
+    cascode_l: float = 0.3
+    amplifier_w: float = 2.0
+    amplifier_l: float = 0.5
+    amplifier_fingers: int = 4
+    load_l: float = 14.0
+    load_w: float = 0.5
+    mirror_rows: int = 3
     ring_width: float = 0.5
 
     @property
     def name(self):
         return (f"trimmirror_{self.polarity}_w{number(self.finger_w)}_l{number(self.l)}"
-                f"_r{self.reference_fingers}_u{self.unit_fingers}_f{self.fixed_units}"
-                f"_b{self.bits}_s{number(self.switch_w)}x{self.switch_fingers}")
+                f"_r{self.reference_fingers}_u{self.unit_fingers}_f{self.fixed_units}_b{self.bits}"
+                f"_s{number(self.switch_w)}x{number(self.switch_l)}"
+                f"_c{number(self.cascode_w)}x{number(self.cascode_l)}"
+                f"_a{number(self.amplifier_w)}x{number(self.amplifier_l)}x{self.amplifier_fingers}"
+                f"_rh{number(self.load_w)}x{number(self.load_l)}"
+                f"_k{self.mirror_rows}_g{number(self.ring_width)}")
 
     @property
     def ring(self):
         return "p" if self.polarity == "n" else "n"
 
     @property
+    def rail(self):
+        return "vss" if self.polarity == "n" else "vdd"
+
+    @property
+    def far_rail(self):
+        return "vdd" if self.polarity == "n" else "vss"
+
+    @property
+    def load_bulk(self):
+        # the pmos cell's loads lie in its one nwell
+        return self.rail
+
+    @property
     def leg_units(self):
         return [1 << bit for bit in range(self.bits)]
+
+    @property
+    def units(self):
+        return self.fixed_units + sum(self.leg_units)
 
     @property
     def ratio(self):
@@ -118,7 +150,7 @@ class TrimMirror:
 
     @property
     def ports(self):
-        return ["iref", "out", *self.trim_ports, "vdd", "vss"]
+        return ["iref", "gate", "out", *self.trim_ports, "vdd", "vss"]
 
 
 # signed-off cells
@@ -126,12 +158,15 @@ CELLS = {}
 
 
 def register(params):
+    if params.name in CELLS:
+        raise ValueError(f"cell {params.name} is registered twice")
     CELLS[params.name] = params
     return params
 
 
-TRIM_MIRROR_N = register(TrimMirror(polarity="n", switch_w=8.0))
-TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=12.0))
+TRIM_MIRROR_N = register(TrimMirror(polarity="n"))
+TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=4.0, cascode_w=12.0, cascode_l=0.13,
+                                    amplifier_w=4.0, amplifier_fingers=8, load_l=46.0, ring_width=1.0))
 RING_P = register(GuardRing(ring="p"))
 RING_N = register(GuardRing(ring="n", width=1.0))
 
