@@ -10,21 +10,28 @@ the trim code on chip.
 
 At this step the repository skeleton, the NMOS and PMOS 3-bit trim mirrors and
 the standalone guard ring with dummies are built and run through
-``signoff run signoff/primitives.toml``. Its verdict is OPEN, because the
-extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of
-the tool (the datasheet of the primitives gives the reason). The ``mirror`` testbench (``benches/mirror.sp``
-with the post script ``bustle/bench/mirror.py``) and the ring and dummy check
-(``bustle/checks/rings.py``, run by ``make check-rings``) run with them.
-Nothing of the LNA, the detector or the ADC is built yet. A row whose cover
-comes from a later step stays on ``signoff/pending`` until that step is done.
-The steps are named as in the plan (section Order of work): LNA study, LNA
-schematic benches, LNA layout with its faults, corner crossings and
+``signoff run signoff/primitives.toml``. The trim mirrors are regulated-cascode
+current sources whose output compliance and output resistance are rows of the
+configuration, run at the three corners, over 30 samples and at the supply and
+temperature crossings. The verdict is OPEN while the extraction of the p-tap
+ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet
+of the primitives gives the reason). The ``mirror`` testbench
+(``benches/mirror.sp`` with the post script ``bustle/bench/mirror.py``) and the
+ring and dummy check (``bustle/checks/rings.py``, run by ``make check-rings``)
+run with them. Nothing of the LNA, the detector or the ADC is built yet. A row
+whose cover comes from a later step stays on ``signoff/pending`` until that
+step is done. The steps are named as in the plan (section Order of work): LNA
+study, LNA schematic benches, LNA layout with its faults, corner crossings and
 self-tuning.
 
 Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
 are the cases of the second review of the plan. These four cases were found by
 reading the plan, and their figures are estimates. Apart from the trim
 mirrors' crossing runs in row 7.1, none of them has been simulated here.
+Rows 10.1 to 10.5 are the findings of the circuit review of the first trim
+mirrors, which ran their extracted netlists with the kit's models. Rows 14 to
+18 are the findings of the review of the ratio scheme of self-tuning, worked by
+hand and with a simulated detector.
 
 Findings
 --------
@@ -154,10 +161,9 @@ Findings
      - high
      - Not built yet for the LNA. The crossing list gains ss at 85 C and
        1.14 V, and every LNA testbench is run once at each crossing, outside
-       CI. The trim mirrors, whose only bench is ``mirror``, were run at
-       every crossing including ss at 85 C and 1.14 V. The full-scale error
-       reached 6.3 % at ss, -40 C and 1.14 V, and wider switches mended it
-       (the primitives datasheet, section on crossings).
+       CI. The trim mirrors' rows run at every combination of 1.14 and
+       1.26 V with -40 and 85 C at each corner, through the ``at`` key of
+       ``signoff/primitives.toml``, in every ``signoff run``.
      - Corner crossings for the LNA. On ``signoff/pending`` until then.
    * - 7.2
      - Detector scale error over temperature
@@ -193,6 +199,115 @@ Findings
      - LNA schematic benches (``stability`` row). On ``signoff/pending`` until
        then.
 
+   * - 10.1
+     - Trim switches in triode, not cascodes
+     - At code 7 with out at VDD/2 the NMOS switch had 59 mV of VDS against
+       204 mV of VDS,sat at tt. The units' drains followed ``out``, the
+       current stayed within 1 % only from 0.554 to 0.676 V, and Rout was
+       1.84 kOhm (NMOS) and 4.33 kOhm (PMOS).
+     - high
+     - The units feed a common node held at a fixed voltage by a regulated
+       cascode, whose amplifier is matched by one in the reference branch.
+       The switches sit under that node, so their drop no longer moves the
+       units' drains with ``out``.
+     - Rows ``mirror_window_*`` and ``mirror_rout_*`` of
+       ``signoff/primitives.toml``, binding at the three corners and over 30
+       samples, and stretch rows at the crossings. The ``mirror`` bench
+       sweeps ``out``.
+   * - 10.2
+     - Datasheet described a mechanism that does not happen
+     - The datasheet said that the switches were saturated cascodes, gave the
+       PMOS ring as 1 um wide where the GDS held 0.5 um, and gave no
+       compliance, Rout or supply figure.
+     - medium
+     - The datasheet was rewritten for the regulated cascode, with each figure
+       naming its run.
+     - ``doc/primitives.rst``. The hand check of Rout and of the window edge
+       (``tests/test_mirror_hand.py``).
+   * - 10.3
+     - Wiring over the kit's current-density limits
+     - The rail landed on the ring through one Via1 a side (1.5 mA a cut
+       against 0.4 mA), the 0.5 um ring Metal1 carried the rail current, and
+       the 1 um Metal2 ``out`` track carried 3.0 mA to a pin at its end.
+     - high
+     - Via and contact arrays at every rail landing, tracks sized for the
+       largest current of each net at 85 C, the ``out`` pin at the middle of
+       its track and the rail pin on the rail track.
+     - The wiring table of the datasheet, held against the built GDS by
+       ``tests/test_layout.py``.
+   * - 10.4
+     - Two thirds of the mirror area empty
+     - The mirror row was one 117 um line of fingers, and 3055 and 3798 um2
+       inside the rings were mostly empty.
+     - medium
+     - The units are folded into three rows with a common centroid in two
+       dimensions, the reference pair at the array's centre, and the ring is
+       drawn tight.
+     - Cell areas printed by ``signoff run``, held under half of the old
+       areas by ``tests/test_layout.py``.
+   * - 10.5
+     - No place for the gate filter
+     - The unit gates and the reference diode were one net, so the RC filter
+       that finding 2 asks for on every mirror gate feeding the signal path
+       could not be placed.
+     - medium
+     - The unit gates are a port of their own (``gate``) beside the diode
+       (``iref``). The benches tie them.
+     - Port list of both cells in the schematic, the layout and LVS. The
+       filter itself comes with the LNA study.
+   * - 14
+     - The input detector reads the incident wave times (1 + S11)
+     - The loop zeroes S21/(1 + S11), which at S11 of -14 dB is -1.9 to
+       +1.6 dB off, two codes at 1 dB steps.
+     - high
+     - The attenuator is set to the target less the typical
+       20 log\|1 + S11\|, the spread of that term is budgeted, and the input
+       detector moves to an incident-wave reference if the spread cannot be
+       held under a step.
+     - Self-tuning: the loop bench over corners and 30 samples on the
+       extracted LNA with its detectors. On ``signoff/pending`` until then.
+   * - 15
+     - Offset of the difference path drives the ADC to its end codes
+     - About 7.6 mV sigma at the difference path's input times a gain of 124
+       to 1400 puts about 20 of 30 samples at code 0 or 15.
+     - high
+     - The offset is cancelled in the analog path with the RF off, ahead of
+       the high gain, and only the residual is subtracted digitally.
+     - Self-tuning: ``loop_code_error_mc``. On ``signoff/pending`` until then.
+   * - 16
+     - Two quantised readings leave a wide zero band
+     - With 10 mV comparator offsets the zero band is up to 70 mV wide, 1.17
+       steps at 60 mV a step, before the S11, loading and slope terms.
+     - medium-high
+     - The budget is written in steps with every term at its 30-sample worst
+       and held under about 0.7 step. It sets the smallest trim step and the
+       gain.
+     - Self-tuning: the resolution budget and the detector bench, worked
+       before the LNA's trim legs are fixed. On ``signoff/pending`` until
+       then.
+   * - 17
+     - Detector slope at ff_cold 1.47 times that at ss_hot
+     - With the gain set at ss_hot and the calibrated code 0 at ff_cold, code
+       7 drives the stage 0.68 to 1.37 V above mid-supply against about 0.6 V
+       available. ff at -40 C and 1.14 V was not a crossing.
+     - medium
+     - The trim range is centred so that the calibrated code is 2 to 5 at
+       every corner, or a clipped reading is shown never to come nearest
+       zero. ff at -40 C and 1.14 V is a crossing.
+     - LNA schematic benches (the trim bench at the three corners) and the
+       corner crossings. On ``signoff/pending`` until then.
+   * - 18
+     - No configuration held the loop's analog parts
+     - The attenuator, the gain stage and the LNA with its detectors were in
+       no configuration, so ``loop_code_error`` would never be measured after
+       extraction.
+     - medium
+     - The attenuator and the gain stage are cells of ``selftune.toml``, and
+       the loop and LNA rows run on one extracted LNA with its detectors and
+       attenuator.
+     - ``signoff run signoff/selftune.toml``. On ``signoff/pending`` until
+       the self-tuning cells exist.
+
 Finding 4, the W/2 fault
 ------------------------
 
@@ -224,7 +339,7 @@ Finding 9, threads and loop time
 --------------------------------
 
 Every configuration sets ``set num_threads=1`` in its ``[spice] init``, and so
-does every project deck (``benches/mirror.sp`` at this step). One loop run is
+does every project deck (``benches/mirror.sp`` and ``benches/mirror_op.sp`` at this step). One loop run is
 timed in the self-tuning work before the 4 minute budget of ``selftune`` is
 fixed.
 
