@@ -1,148 +1,483 @@
-from bustle.params import RULES, TrimMirror, snap
-from bustle.params.placement import mirror_row, switch_row
-from bustle.layout.draw import pin, poly_contact, rect, ring, via1
-from bustle.layout.rows import column_wire, draw_row, finger_pitch, gate_bar
+import math
+from dataclasses import dataclass, field
 
-TRACK_SPACE = 0.3
-MARGIN = 0.6
+import klayout.db as db
+
+from bustle.params import LAYERS, RULES, TrimMirror, snap
+from bustle.params.placement import loads, pair_nets, rows, size
+from bustle.layout.draw import (
+    LINE, VIA_PAD, column_via, column_wire, cut_array, device_row, level_distance, pcell, pin, rect, ring,
+    row_width, strap, zone_depth,
+)
+
+# code 7 currents: iref of 50 uA on the reference's two fingers, and the same on every unit finger
+FINGER_CURRENT = 0.025
+AMPLIFIER_CURRENT = 0.05
+DENSITY = {"metal1": 1.0, "metal2": 2.0}
+CUT_CURRENT = 0.4
+
+SPACE = 0.25
+# Metal2 wider than 5 um, such as the a plate, keeps this from parallel tracks (M2.f)
+WIDE_SPACE = 0.65
+TAP = 0.5
+LANDING = 1.4
+TAP_CLEAR = 0.35
+COLUMN_CLEAR = 0.25
+CASCADE_GAP = 0.54
+VERTICAL = 0.3
+CLEAR = {"p": 0.45, "n": 0.7}
+LOAD_CLEAR = 0.8
 
 
-def tracks(names, bottom, heights):
-    """Horizontal Metal2 tracks stacked upwards from bottom: name -> (y1, y2)."""
+def metal_width(current, metal, least):
+    return max(least, snap(math.ceil(current / DENSITY[metal] / 0.05 - 1e-9) * 0.05))
+
+
+@dataclass
+class Vertical:
+    """A vertical wire at the cell's side: Metal2 on the left (it takes Metal1 gate lines), Metal1 on the right."""
+    net: str
+    side: str
+    width: float
+    stacked: bool = False
+    x: float = 0.0
+    landings: list = field(default_factory=list)
+
+
+@dataclass
+class Wiring:
+    """Tracks (Metal2) and lines (Metal1) by net, and the cuts of every landing on a side vertical."""
+    tracks: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+    joints: list = field(default_factory=list)
+
+    def track(self, net, box):
+        self.tracks.setdefault(net, []).append(box)
+
+    def line(self, net, box):
+        self.lines.setdefault(net, []).append(box)
+
+
+def middles(drawn):
+    """Columns of the pairs' middles, which leave the row for the channel."""
+    return [drawn.columns[index] for index in range(2, len(drawn.columns) - 2, 2)]
+
+
+def outers(drawn):
+    """Outer columns and the dummies' far columns."""
+    found = [drawn.columns[0], drawn.columns[-1]]
+    found += [drawn.columns[index] for index in range(1, len(drawn.columns) - 1, 2)]
+    return found
+
+
+def land(cell, columns, net, track, edge=None):
+    """Via every column of net onto the track (y1, y2); edge, when given, is where the column wire starts."""
+    centre = snap((track[0] + track[1]) / 2)
+    for x, name in columns:
+        if name != net:
+            continue
+        if edge is not None:
+            reach = centre + (VIA_PAD[1] if centre > edge else -VIA_PAD[1])
+            column_wire(cell, x, edge, reach)
+        column_via(cell, x, centre)
+
+
+def span_of(columns, net, pad=0.2):
+    found = [x for x, name in columns if name == net]
+    return (snap(min(found) - pad), snap(max(found) + pad))
+
+
+def stack_tracks(start, nets, heights, upward=True):
+    """Tracks stacked from start, in order: net -> (y1, y2)."""
     placed = {}
-    y = bottom
-    for name in names:
-        placed[name] = (snap(y), snap(y + heights.get(name, 0.5)))
-        y += heights.get(name, 0.5) + TRACK_SPACE
+    y = start
+    for net in nets:
+        height = heights[net]
+        if upward:
+            placed[net] = (snap(y), snap(y + height))
+            y += height + SPACE
+        else:
+            placed[net] = (snap(y - height), snap(y))
+            y -= height + SPACE
     return placed
 
 
-def centre(span):
-    return (span[0] + span[1]) / 2
+def centred(params, row):
+    width, length = size(params, row.kind)
+    return snap(-row_width(width, length, len(row.labels)) / 2)
 
 
 def draw(cell, params: TrimMirror):
-    rail = "vss" if params.polarity == "n" else "vdd"
-    on_level = "vdd" if params.polarity == "n" else "vss"
-    legs = [f"leg{bit}" for bit in range(params.bits)]
-    trims = dict(zip(legs, params.trim_ports))
-    wide = {rail: 1.0, "fixed": 1.0, "out": 1.0}
+    rail = params.rail
+    far = params.far_rail
+    legs = ["fixed"] + [f"leg{bit}" for bit in reversed(range(params.bits))]
+    plan = {row.name: row for row in rows(params)}
+    wiring = Wiring()
+    pair = 2 * FINGER_CURRENT
 
-    # mirror row
-    labels = mirror_row(params)
-    mirror = draw_row(cell, params.polarity, params.finger_w, params.l, labels,
-                      inner=lambda name: "iref" if name == "ref" else name, outer=rail, rail=rail)
-    top = params.finger_w
+    def track_box(net, x1, x2, y1, y2, current):
+        rect(cell, "metal2", x1, y1, x2, y2)
+        wiring.track(net, (x1, x2, y1, y2, current))
 
-    # gate strap under the row, which the reference drain joins
-    real = [x for x, name in mirror.gates if name != "dummy"]
-    strap = (-0.60, -0.18)
-    rect(cell, "gatpoly", real[0], strap[0], real[-1] + params.l, strap[1])
-    contact_y = centre(strap)
-    half = RULES["cont_size"] / 2
-    for x in real:
-        xc = x + params.l / 2
-        rect(cell, "cont", xc - half, contact_y - half, xc + half, contact_y + half)
-    strap_metal = (real[0] + params.l / 2 - 0.13, -0.575, real[-1] + params.l / 2 + 0.13, -0.205)
-    rect(cell, "metal1", *strap_metal)
-    for x, net in mirror.columns:
-        if net == "iref":
-            column_wire(cell, x, strap_metal[1], 0.1)
+    def nets_of(row):
+        return lambda label: pair_nets(params, row.kind, label)
 
-    # mirror dummies: gate contact below, tied to the far column
-    for (gate_x, name), (column_x, _) in ((mirror.gates[0], mirror.columns[0]),
-                                          (mirror.gates[-1], mirror.columns[-1])):
-        gc = gate_x + params.l / 2
-        rect(cell, "gatpoly", gate_x, contact_y, gate_x + params.l, -0.1)
-        poly_contact(cell, gc, contact_y)
-        rect(cell, "metal1", min(gc, column_x) - 0.13, contact_y - 0.185, max(gc, column_x) + 0.13,
-             contact_y + 0.185)
-        column_wire(cell, column_x, contact_y, 0.1)
+    def place(row, y, x=None):
+        width, length = size(params, row.kind)
+        return device_row(cell, params.polarity, row, width, length, nets_of(row),
+                          rail, centred(params, row) if x is None else x, y)
 
-    # drain and rail tracks above the mirror row
-    lower = tracks([rail, "fixed", *legs], top + 0.6, wide)
-    for x, net in mirror.columns:
-        if net in lower:
-            y = centre(lower[net])
-            column_wire(cell, x, top - 0.1, y)
-            via1(cell, x, y)
+    def count(names, net):
+        total = 0
+        for name in names:
+            for label in plan[name].labels:
+                if pair_nets(params, plan[name].kind, label)[0] == net:
+                    total += 1
+        return total
 
-    # switch row beside the mirror row and above the tracks, so that no two column wires cross
-    switch_labels = switch_row(params)
-    pitch_sw = finger_pitch(params.switch_l)
-    x0 = snap(mirror.right + 1.5)
-    y0 = snap(max(span[1] for span in lower.values()) + 0.8)
-    switches = draw_row(cell, params.polarity, params.switch_w, params.switch_l, switch_labels,
-                        inner=lambda name: name, outer="out", rail=rail, x0=x0, y0=y0)
-    top_sw = y0 + params.switch_w
+    leg_current = {net: count(["switch0", "switch1"], net) * pair for net in legs}
+    trims = [params.far_rail] + list(reversed(params.trim_ports))
+    switch_levels = {net: level for level, net in enumerate(trims, start=2)}
+    mirror_names = ["mirror0", "mirror1", "mirror2"]
 
-    # switch middles down to their leg tracks
-    for x, net in switches.columns:
-        if net in lower and net != rail:
-            y = centre(lower[net])
-            column_wire(cell, x, y, y0 + 0.1)
-            via1(cell, x, y)
+    # mirror row 0, gate line below, its share of the rail over the row
+    y = zone_depth(2)
+    mirror = {}
+    mirror["mirror0"] = place(plan["mirror0"], y)
+    lines0 = strap(cell, mirror["mirror0"], -1, {"gate": 2})
+    wiring.line("gate", lines0["gate"])
 
-    # switch gate bars above the row, each with one contact over its pair's middle
-    upper = tracks(["out", on_level, *[trims[leg] for leg in legs]], top_sw + 1.2, wide)
-    bar = (top_sw + 0.18, top_sw + 0.60)
-    gate_nets = {"fixed": on_level, **trims}
-    real_sw = [(x, name) for x, name in switches.gates if name != "dummy"]
-    for index in range(0, len(real_sw), 2):
-        (x_left, name), (x_right, _) = real_sw[index], real_sw[index + 1]
-        middle = (x_left + x_right + params.switch_l) / 2
-        gate_bar(cell, x_left, x_right + params.switch_l, *bar, contact_x=middle)
-        y = centre(upper[gate_nets[name]])
-        rect(cell, "metal1", middle - 0.13, centre(bar), middle + 0.13, y)
-        via1(cell, middle, y)
+    def rail_track(drawn, name):
+        current = len(plan[name].labels) * pair
+        height = metal_width(current, "metal2", 0.3)
+        middle = (drawn.bottom + drawn.top) / 2
+        track = (snap(middle - height / 2), snap(middle + height / 2))
+        land(cell, outers(drawn), rail, track)
+        x1, x2 = span_of(drawn.columns, rail)
+        track_box(rail, x1, x2, *track, current)
+        return track
 
-    # out columns up to the out track
-    for x, net in switches.columns:
-        if net == "out":
-            y = centre(upper["out"])
-            column_wire(cell, x, top_sw - 0.1, y)
-            via1(cell, x, y)
+    rail_track(mirror["mirror0"], "mirror0")
 
-    # switch dummies: gate contact below, tied to the far column
-    below = y0 - 0.39
-    for (gate_x, _), (column_x, _) in ((switches.gates[0], switches.columns[0]),
-                                       (switches.gates[-1], switches.columns[-1])):
-        gc = gate_x + params.switch_l / 2
-        rect(cell, "gatpoly", gate_x, below, gate_x + params.switch_l, y0)
-        poly_contact(cell, gc, below)
-        rect(cell, "metal1", min(gc, column_x) - 0.13, below - 0.185, max(gc, column_x) + 0.13, below + 0.185)
-        column_wire(cell, column_x, below, top_sw - 0.1)
+    # channel of mirror row 0, its middles up to the leg tracks
+    heights = {net: metal_width(count(["mirror0"], net) * pair, "metal2", 0.2) for net in legs}
+    channel = stack_tracks(mirror["mirror0"].top + 0.1, legs, heights)
+    for net in legs:
+        land(cell, middles(mirror["mirror0"]), net, channel[net], mirror["mirror0"].top - 0.1)
+        x1, x2 = span_of(middles(mirror["mirror0"]), net)
+        track_box(net, x1, x2, *channel[net], count(["mirror0"], net) * pair)
+    top = max(span[1] for span in channel.values()) + VIA_PAD[1]
 
-    # ring
-    last = max(span[1] for span in upper.values())
-    inner = (mirror.left - MARGIN, strap_metal[1] - MARGIN, switches.right + MARGIN, last + MARGIN)
-    inner = tuple(snap(v) for v in inner)
-    outer = ring(cell, params.ring, inner, params.ring_width)
+    # mirror row 1 with the reference, gate lines below, the reference's gate a level further out
+    y = snap(top + RULES["m1_space"] + 0.02 + level_distance(3) + LINE)
+    mirror["mirror1"] = place(plan["mirror1"], y)
+    lines1 = strap(cell, mirror["mirror1"], -1, {"gate": 2, "iref": 3})
+    wiring.line("gate", lines1["gate"])
+    wiring.line("iref", lines1["iref"])
+    rail_track(mirror["mirror1"], "mirror1")
 
-    # switch dummies' far columns reach the ring's top side
-    for x, _ in (switches.columns[0], switches.columns[-1]):
-        column_wire(cell, x, top_sw - 0.1, inner[3] + 0.1)
+    # shared channel of rows 1 and 2; each column of one row faces an outer column of the other
+    shared = legs + ["ar"]
+    heights = {net: metal_width(count(["mirror1", "mirror2"], net) * pair, "metal2", 0.2) for net in shared}
+    channel = stack_tracks(mirror["mirror1"].top + COLUMN_CLEAR, shared, heights)
+    top = max(span[1] for span in channel.values()) + COLUMN_CLEAR
+    mirror["mirror2"] = place(plan["mirror2"], snap(top))
+    for name, edge in (("mirror1", mirror["mirror1"].top - 0.1), ("mirror2", mirror["mirror2"].bottom + 0.1)):
+        for net in shared:
+            if count([name], net):
+                land(cell, middles(mirror[name]), net, channel[net], edge)
+    for net in shared:
+        columns = middles(mirror["mirror1"]) + middles(mirror["mirror2"])
+        x1, x2 = span_of(columns, net)
+        track_box(net, x1, x2, *channel[net], count(["mirror1", "mirror2"], net) * pair)
+    lines2 = strap(cell, mirror["mirror2"], 1, {"gate": 2})
+    wiring.line("gate", lines2["gate"])
+    rail_track(mirror["mirror2"], "mirror2")
 
-    # horizontal tracks; the rail track lands on the ring's sides
+    # switch rows, one column wire through both, gate lines outside them
+    y = snap(mirror["mirror2"].top + zone_depth(2) + RULES["poly_space"] + zone_depth(len(trims) + 1))
+    switch0 = place(plan["switch0"], y)
+    switch1 = place(plan["switch1"], snap(switch0.top + CASCADE_GAP))
+    if switch0.columns != switch1.columns:
+        raise ValueError("the two switch rows must have the same column order")
+    for x, _ in switch0.columns:
+        column_wire(cell, x, switch0.top - 0.1, switch1.bottom + 0.1)
+    dummy_lines = []
+    for drawn, side in ((switch0, -1), (switch1, 1)):
+        found = strap(cell, drawn, side, switch_levels, rail_line=drawn.columns[0][0] - 0.08)
+        dummy_lines.append(found.pop("dummy"))
+        for net, box in found.items():
+            wiring.line(net, box)
+
+    heights = {net: metal_width(leg_current[net], "metal2", 0.2) for net in legs}
+    heights["a"] = metal_width(params.units * params.unit_fingers * FINGER_CURRENT, "metal2", 0.2)
+    bottom = switch0.bottom + VIA_PAD[1] - 0.1
+    channel = stack_tracks(bottom, legs, heights)
+    plate_y = snap(channel[legs[-1]][1] + WIDE_SPACE)
+    channel["a"] = (plate_y, snap(plate_y + heights["a"]))
+    if channel["a"][1] - VIA_PAD[1] + 0.1 > switch1.top + 1e-6:
+        raise ValueError("the switch tracks do not fit over the switch rows")
+    for net in legs + ["a"]:
+        land(cell, switch0.columns, net, channel[net])
+        x1, x2 = span_of(switch0.columns, net)
+        track_box(net, x1, x2, *channel[net], leg_current.get(net, params.units * params.unit_fingers * FINGER_CURRENT))
+    a_low = channel["a"]
+    a_span = span_of(switch0.columns, "a")
+
+    # cascode rows, a and out tracks over them
+    cascode_levels = {"go": 2}
+    strips = []
+
+    def strip(bottom):
+        # the pmos cell is too large for its n-tap ring alone to hold every p+ Activ within 20 um (LU.a)
+        if params.polarity == "n":
+            return bottom - RULES["poly_space"]
+        low = snap(bottom - RULES["poly_space"] + TAP_CLEAR)
+        strips.append((low, snap(low + TAP)))
+        return snap(low + TAP + TAP_CLEAR)
+
+    y = snap(strip(switch1.top + zone_depth(len(trims) + 1) + RULES["poly_space"]) + RULES["poly_space"]
+             + zone_depth(2))
+    cascode0 = place(plan["cascode0"], y)
+    cascode1 = place(plan["cascode1"], snap(cascode0.top + CASCADE_GAP))
+    if cascode0.columns != cascode1.columns:
+        raise ValueError("the two cascode rows must have the same column order")
+    for x, _ in cascode0.columns:
+        column_wire(cell, x, cascode0.top - 0.1, cascode1.bottom + 0.1)
+    for drawn, side in ((cascode0, -1), (cascode1, 1)):
+        found = strap(cell, drawn, side, cascode_levels, rail_line=drawn.columns[0][0] - 0.08)
+        dummy_lines.append(found.pop("dummy"))
+        wiring.line("go", found["go"])
+    out_current = params.units * params.unit_fingers * FINGER_CURRENT
+    height = metal_width(out_current, "metal2", 0.2)
+    a_high = (snap(cascode0.bottom + VIA_PAD[1] - 0.1), snap(cascode0.bottom + VIA_PAD[1] - 0.1 + height))
+    out = (snap(cascode1.top - VIA_PAD[1] + 0.1 - height), snap(cascode1.top - VIA_PAD[1] + 0.1))
+    if a_high[1] + SPACE > out[0]:
+        raise ValueError("the cascode tracks do not fit over the cascode rows")
+    land(cell, cascode0.columns, "a", a_high)
+    land(cell, cascode0.columns, "out", out)
+    c_span = span_of(cascode0.columns, "a")
+    plate = (max(a_span[0], c_span[0]), min(a_span[1], c_span[1]))
+    rect(cell, "metal2", plate[0], a_low[1] - 0.01, plate[1], a_high[0] + 0.01)
+    track_box("a", c_span[0], c_span[1], *a_high, out_current)
+    out_span = span_of(cascode0.columns, "out")
+    track_box("out", out_span[0], out_span[1], *out, out_current)
+
+    # reference switch, reference cascode and amplifiers side by side, gate lines below
+    small = ["refswitch", "refcascode", "amplifier"]
+    small_levels = {"refswitch": {far: 2}, "refcascode": {"gr": 2}, "amplifier": {"cr": 2, "a": 3}}
+    y = snap(strip(cascode1.top + zone_depth(2) + RULES["poly_space"]) + RULES["poly_space"] + zone_depth(3))
+    core = [mirror[name] for name in mirror_names] + [switch0, cascode0]
+    core_left = min(drawn.left for drawn in core)
+    core_right = max(drawn.right for drawn in core)
+    gaps = {"refcascode": 0.8, "amplifier": 1.4}
+    x = core_left + 1.6
+    drawn_small = {}
+    for name in small:
+        x += gaps.get(name, 0.0)
+        drawn_small[name] = place(plan[name], y, x)
+        x = drawn_small[name].right
+    switch, cascode, amplifier = (drawn_small[name] for name in small)
+    glink = snap(cascode.right - 0.15 + 0.41 + VERTICAL / 2 - 0.15)
+    clink = snap(amplifier.left + 0.15 - 0.41 - VERTICAL / 2 + 0.15)
+    if clink - glink < VERTICAL + RULES["m1_space"]:
+        raise ValueError("no room for the links between the reference cascode and the amplifiers")
+    found = strap(cell, switch, -1, small_levels["refswitch"], rail_line=switch.columns[0][0] - 0.08)
+    dummy_lines.append(found.pop("dummy"))
+    wiring.line(far, found[far])
+    found = strap(cell, cascode, -1, small_levels["refcascode"], ends={"gr": glink + VERTICAL / 2},
+                  rail_line=switch.columns[0][0] - 0.08)
+    found.pop("dummy")
+    gr_line = found["gr"]
+    found = strap(cell, amplifier, -1, small_levels["amplifier"], ends={"cr": clink - VERTICAL / 2})
+    cr_line = found["cr"]
+    a_line = found["a"]
+
+    # their channel above the tallest of them
+    small_nets = [rail, "cr", "ar", "iref", "gr", "go"]
+    heights = {net: 0.3 for net in small_nets}
+    start = max(drawn.top for drawn in drawn_small.values()) + COLUMN_CLEAR
+    channel = stack_tracks(start, small_nets, heights)
+    for drawn in drawn_small.values():
+        kept = drawn.columns if drawn is amplifier else drawn.columns[1:-1]
+        for net in small_nets:
+            land(cell, kept, net, channel[net], drawn.top - 0.1)
+    column_wire(cell, glink, gr_line[2], channel["gr"][1])
+    rect(cell, "metal1", glink - VERTICAL / 2, gr_line[2], glink + VERTICAL / 2, gr_line[3])
+    column_via(cell, glink, (channel["gr"][0] + channel["gr"][1]) / 2)
+    column_wire(cell, clink, cr_line[2], channel["cr"][1])
+    rect(cell, "metal1", clink - VERTICAL / 2, cr_line[2], clink + VERTICAL / 2, cr_line[3])
+    column_via(cell, clink, (channel["cr"][0] + channel["cr"][1]) / 2)
+    small_top = max(span[1] for span in channel.values())
+
+    # loads above, the far rail at their left ends
+    load_x = max(core_left, snap(amplifier.right + 0.5 - params.load_l - 0.89))
+    load_ends = {}
+    load_y = small_top + LOAD_CLEAR
+    for index, (name, near, far_net) in enumerate(loads(params)):
+        origin_y = snap(load_y + 0.7)
+        instance = pcell(cell, "rhigh", {"w": f"{params.load_w}u", "l": f"{params.load_l}u", "b": 0},
+                         load_x + 0.61 + index * 1.2, origin_y, rotation=3)
+        box = instance.dbbox()
+        load_ends[near] = (snap(box.right - 0.61 + 0.28), snap(origin_y - 0.25))
+        load_ends.setdefault(far_net, []).append((snap(box.left + 0.61 - 0.28), snap(origin_y - 0.25)))
+        load_y = box.top + 0.6
+
+    # tracks of the small channel, with their ends
     spans = {}
-    for x, net in mirror.columns + switches.columns:
-        spans.setdefault(net, []).append(x)
-    for x, name in real_sw[::2]:
-        spans.setdefault(gate_nets[name], []).append(x + (params.switch_l + pitch_sw) / 2)
-    for net, span in {**lower, **upper}.items():
-        if net == rail:
-            x1, x2 = outer[0] + params.ring_width / 2, outer[2] - params.ring_width / 2
-            via1(cell, x1, centre(span))
-            via1(cell, x2, centre(span))
+    for net in small_nets:
+        found = []
+        for drawn in drawn_small.values():
+            kept = drawn.columns if drawn is amplifier else drawn.columns[1:-1]
+            found += [x for x, name in kept if name == net]
+        spans[net] = [min(found) - 0.2, max(found) + 0.2] if found else None
+    spans["cr"][1] = max(spans["cr"][1], clink + 0.2)
+    spans["gr"][0] = min(spans["gr"][0], glink - 0.2)
+    for net in ("gr", "go"):
+        spans[net][1] = max(spans[net][1], load_ends[net][0] + 0.2)
+    hop = snap(switch.left - 0.8)
+    spans["iref"][0] = hop - 0.2
+    spans["go"][0] = hop - 0.2
+    for net in small_nets:
+        rect(cell, "metal2", spans[net][0], channel[net][0], spans[net][1], channel[net][1])
+    for net in ("gr", "go"):
+        x, y_end = load_ends[net]
+        centre = (channel[net][0] + channel[net][1]) / 2
+        rect(cell, "metal1", x - 0.15, centre - VIA_PAD[1], x + 0.15, y_end + 0.13)
+        column_via(cell, x, centre)
+    small_tracks = {net: (spans[net][0], spans[net][1], *channel[net]) for net in small_nets}
+
+    # side verticals, inner first
+    left = [Vertical("fixed", "left", metal_width(leg_current["fixed"], "metal2", VERTICAL)),
+            Vertical("gate", "left", VERTICAL), Vertical("iref", "left", VERTICAL)]
+    left += [Vertical(net, "left", VERTICAL) for net in params.trim_ports]
+    left += [Vertical("go", "left", VERTICAL), Vertical(far, "left", VERTICAL)]
+    right = [Vertical("a", "right", VERTICAL), Vertical("ar", "right", VERTICAL),
+             Vertical("amprail", "right", VERTICAL)]
+    right += [Vertical(net, "right", metal_width(leg_current[net], "metal1", VERTICAL)) for net in legs[1:]]
+    rail_current = out_current + params.reference_fingers * FINGER_CURRENT + AMPLIFIER_CURRENT
+    # stacked Metal1 and Metal2 carry 3 mA per um together
+    rail_width = metal_width(rail_current / 3, "metal1", VERTICAL)
+    right.append(Vertical(rail, "right", rail_width, stacked=True))
+    x = snap(core_left - 0.5)
+    for vertical in left:
+        vertical.x = snap(x - vertical.width)
+        x = vertical.x - SPACE
+    x = snap(core_right + 0.5)
+    for vertical in right:
+        if vertical.stacked:
+            x = snap(x + LANDING)
+        vertical.x = x
+        x = snap(x + vertical.width + SPACE)
+    verticals = {vertical.net: vertical for vertical in left + right}
+
+    # landings on the left: fixed tracks run out to their own Metal2; gate lines through vias
+    fixed = verticals["fixed"]
+    for x1, x2, y1, y2, _ in wiring.tracks["fixed"]:
+        rect(cell, "metal2", fixed.x, y1, x1 + 0.1, y2)
+        fixed.landings.append((y1, y2))
+    for net in ["gate", "iref", *params.trim_ports, "go", far]:
+        vertical = verticals[net]
+        for x1, x2, y1, y2 in wiring.lines.get(net, []):
+            rect(cell, "metal1", vertical.x, y1, x1 + 0.1, y2)
+            cut_array(cell, "via1", vertical.x, y1, vertical.x + vertical.width, y2, 0.05, 0.01)
+            vertical.landings.append((y1, y2))
+    for net in ("iref", "go"):
+        vertical = verticals[net]
+        x1, _, y1, y2 = small_tracks[net]
+        centre = (y1 + y2) / 2
+        column_via(cell, hop, centre)
+        rect(cell, "metal1", vertical.x, centre - 0.105, hop, centre + 0.105)
+        cut_array(cell, "via1", vertical.x, centre - 0.105, vertical.x + vertical.width, centre + 0.105, 0.05, 0.01)
+        vertical.landings.append((centre - 0.105, centre + 0.105))
+    vertical = verticals[far]
+    for x, y_end in load_ends[far]:
+        rect(cell, "metal1", vertical.x, y_end - 0.15, x + 0.13, y_end + 0.15)
+        cut_array(cell, "via1", vertical.x, y_end - 0.15, vertical.x + vertical.width, y_end + 0.15, 0.05, 0.05)
+        vertical.landings.append((y_end - 0.15, y_end + 0.15))
+
+    # landings on the right: tracks through via arrays, rail on its own stacked metals
+    def right_landing(vertical, x2, y1, y2, current=0.0):
+        if vertical.stacked:
+            # the row's track lands on the rail's Metal1 beside its Metal2, so every cut of the row is counted here
+            end = snap(vertical.x - RULES["m2_wide_space"] - 0.06)
+            start = snap(end - LANDING + RULES["m2_wide_space"] + 0.1)
+            rect(cell, "metal2", x2 - 0.1, y1, end, y2)
+            centre = (y1 + y2) / 2
+            low, high = snap(centre - LANDING / 2), snap(centre + LANDING / 2)
+            rect(cell, "metal2", start, low, end, high)
+            rect(cell, "metal1", start, low, vertical.x + vertical.width, high)
+            cuts = cut_array(cell, "via1", start, low, end, high, 0.05, 0.05)
+            vertical.landings.append((low, high))
         else:
-            x1 = min(spans[net]) - 0.145
-            x2 = max(max(spans[net]) + 0.145, x1 + 2.0)
-        rect(cell, "metal2", x1, span[0], x2, span[1])
+            rect(cell, "metal2", x2 - 0.1, y1, vertical.x + vertical.width, y2)
+            cuts = cut_array(cell, "via1", vertical.x, y1, vertical.x + vertical.width, y2, 0.05, 0.005)
+            vertical.landings.append((y1, y2))
+        needed = math.ceil(current / CUT_CURRENT - 1e-9)
+        if cuts < needed:
+            raise ValueError(f"{cuts} cuts land {current:.2f} mA of {vertical.net}, {needed} are needed")
+        wiring.joints.append((vertical.net, (y1 + y2) / 2, cuts, current))
+        return cuts
+
+    for net in legs[1:]:
+        for x1, x2, y1, y2, current in wiring.tracks[net]:
+            right_landing(verticals[net], x2, y1, y2, current)
+    x1, x2, y1, y2, _ = wiring.tracks["ar"][0]
+    right_landing(verticals["ar"], x2, y1, y2)
+    x1, x2, y1, y2 = small_tracks["ar"]
+    right_landing(verticals["ar"], x2, y1, y2)
+    right_landing(verticals["a"], a_span[1], *a_low)
+    vertical = verticals["a"]
+    rect(cell, "metal1", a_line[1] - 0.1, a_line[2], vertical.x + vertical.width, a_line[3])
+    vertical.landings.append((a_line[2], a_line[3]))
+    top_rail = wiring.tracks[rail][-1]
+    right_landing(verticals["amprail"], top_rail[1], top_rail[2], top_rail[3])
+    x1, x2, y1, y2 = small_tracks[rail]
+    right_landing(verticals["amprail"], x2, y1, y2)
+    for x1, x2, y1, y2, current in wiring.tracks[rail]:
+        right_landing(verticals[rail], x2, y1, y2, current)
+
+    for vertical in left + right:
+        low = snap(min(y1 for y1, _ in vertical.landings) - 0.1)
+        high = snap(max(y2 for _, y2 in vertical.landings) + 0.1)
+        metal = "metal2" if vertical.side == "left" else "metal1"
+        rect(cell, metal, vertical.x, low, vertical.x + vertical.width, high)
+        if vertical.stacked:
+            rect(cell, "metal2", vertical.x, low, vertical.x + vertical.width, high)
+            cut_array(cell, "via1", vertical.x, low, vertical.x + vertical.width, high, 0.05, 0.05)
+        vertical.landings = [(low, high)]
+
+    # ring drawn tight around everything but the wells
+    layout = cell.layout()
+    box = db.DBox()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == LAYERS["nwell"]:
+            continue
+        box += db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    clear = CLEAR[params.ring]
+    inner = (snap(box.left - clear), snap(box.bottom - clear), snap(box.right + clear), snap(box.top + clear))
+    ring(cell, params.ring, inner, params.ring_width)
+
+    for low, high in strips:
+        rect(cell, "activ", inner[0] - 0.01, low, inner[2] + 0.01, high)
+        rect(cell, "metal1", core_left, low, core_right, high)
+        cut_array(cell, "cont", core_left, low, core_right, high, 0.1, RULES["activ_over_cont"])
+
+    # dummies of the rows off the rail reach the ring on the left; the rail lands once on the right
+    for x1, x2, y1, y2 in dummy_lines:
+        rect(cell, "metal1", inner[0] - 0.1, y1, x1 + 0.1, y2)
+    vertical = verticals[rail]
+    middle = (vertical.landings[0][0] + vertical.landings[0][1]) / 2
+    rect(cell, "metal1", vertical.x, middle - 0.5, inner[2] + 0.1, middle + 0.5)
 
     # ports
-    pin(cell, "metal1", "iref", strap_metal[0], strap_metal[1], strap_metal[0] + 1.0, strap_metal[3])
-    for net in ["out", on_level, *trims.values()]:
-        span = upper[net]
-        x = min(spans[net])
-        pin(cell, "metal2", net, x - 0.145, span[0], x + 0.855, span[1])
-    pin(cell, "metal1", rail, outer[0], outer[1], outer[0] + 2.0, inner[1])
+    out_middle = (out_span[0] + out_span[1]) / 2
+    pin(cell, "metal2", "out", out_middle - 1.0, out[0], out_middle + 1.0, out[1])
+    pin(cell, "metal2", rail, vertical.x, middle - 1.0, vertical.x + vertical.width, middle + 1.0)
+    for net in ["gate", "iref", *params.trim_ports, far]:
+        vertical = verticals[net]
+        low, high = vertical.landings[0]
+        centre = (low + high) / 2
+        pin(cell, "metal2", net, vertical.x, centre - 0.5, vertical.x + vertical.width, centre + 0.5)
+    return wiring
