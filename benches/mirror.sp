@@ -4,26 +4,34 @@ trim mirror output current at every code with the output at mid-supply, and the 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* trim code as one swept source; the bits follow it, so every code runs from the last one's solution
+vcode code 0 0
+btn0 tn0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
+btn1 tn1 0 v = {vdd} * (floor((floor(v(code) + 0.5)) / 2) - 2 * floor((floor(v(code) + 0.5)) / 4))
+btn2 tn2 0 v = {vdd} * floor((floor(v(code) + 0.5)) / 4)
+btp0 tp0 0 v = {vdd} - v(tn0)
+btp1 tp1 0 v = {vdd} - v(tn1)
+btp2 tp2 0 v = {vdd} - v(tn2)
+
+* both outputs from one source, each current through its own meter
+vout out 0 {vdd/2}
+vout_n out out_n 0
+vout_p out out_p 0
+
 * nmos trim mirror, sinking from the output, unit gates tied to the diode
 iref_n vdd iref_n {iref}
-vout_n out_n 0 {vdd/2}
-vtn0 tn0 0 0
-vtn1 tn1 0 0
-vtn2 tn2 0 0
 xn iref_n iref_n out_n tn0 tn1 tn2 vdd vss trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5
 
 * pmos trim mirror, sourcing into the output; its bits are active low
 iref_p iref_p 0 {iref}
-vout_p out_p 0 {vdd/2}
-vtp0 tp0 0 {vdd}
-vtp1 tp1 0 {vdd}
-vtp2 tp2 0 {vdd}
 xp iref_p iref_p out_p tp0 tp1 tp2 vdd vss trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s4x0p13_c12x0p13_a4x0p5x8_rh0p5x46_k3_g1
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+
+* every code at mid-supply
+dc vcode 0 7 1
+let supply = v(vdd)[0]
 set supply = "$&supply"
 let reference = @iref_n[dc]
 echo "iref $&reference" > mirror_n.txt
@@ -34,41 +42,23 @@ echo "vdd $supply" >> mirror_p.txt
 echo "cell trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5" >> mirror_n.txt
 echo "cell trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s4x0p13_c12x0p13_a4x0p5x8_rh0p5x46_k3_g1" >> mirror_p.txt
 
-* every code at mid-supply
+let sink = i(vout_n)
+let source = -i(vout_p)
 foreach code 0 1 2 3 4 5 6 7
-  let high0 = ($code % 2) * $supply
-  let high1 = (floor($code / 2) % 2) * $supply
-  let high2 = (floor($code / 4) % 2) * $supply
-  let low0 = $supply - high0
-  let low1 = $supply - high1
-  let low2 = $supply - high2
-  alter vtn0 dc = $&high0
-  alter vtn1 dc = $&high1
-  alter vtn2 dc = $&high2
-  alter vtp0 dc = $&low0
-  alter vtp1 dc = $&low1
-  alter vtp2 dc = $&low2
-  op
-  let sink = -i(vout_n)
-  let source = i(vout_p)
-  echo "code $code $&sink" >> mirror_n.txt
-  echo "code $code $&source" >> mirror_p.txt
+  let value = sink[$code]
+  echo "code $code $&value" >> mirror_n.txt
+  let value = source[$code]
+  echo "code $code $&value" >> mirror_p.txt
 end
 
-* code 7, output swept over the supply, one cell at a time
-alter vtn0 dc = $supply
-alter vtn1 dc = $supply
-alter vtn2 dc = $supply
-alter vtp0 dc = 0
-alter vtp1 dc = 0
-alter vtp2 dc = 0
+* code 7, both outputs swept over the supply
+alter vcode dc = 7
 set wr_singlescale
 set wr_vecnames
-dc vout_n 0 $supply 0.005
-let sink = -i(vout_n)
+dc vout 0 $supply 0.01
+let sink = i(vout_n)
 wrdata sweep_n.txt sink
-dc vout_p 0 $supply 0.005
-let source = i(vout_p)
+let source = -i(vout_p)
 wrdata sweep_p.txt source
 .endc
 .end
