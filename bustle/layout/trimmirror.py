@@ -7,7 +7,7 @@ from bustle.params import LAYERS, RULES, TrimMirror, snap
 from bustle.params.placement import loads, pair_nets, rows, size
 from bustle.layout.draw import (
     LINE, VIA_PAD, column_via, column_wire, cut_array, device_row, level_distance, pcell, pin, rect, ring,
-    row_width, strap, zone_depth,
+    row_width, strap, via1, zone_depth,
 )
 
 # code 7 currents: iref of 50 uA on the reference's two fingers, and the same on every unit finger
@@ -270,36 +270,49 @@ def draw(cell, params: TrimMirror):
     core = [mirror[name] for name in mirror_names] + [switch0, cascode0]
     core_left = min(drawn.left for drawn in core)
     core_right = max(drawn.right for drawn in core)
+
+    # a reference cascode as tall as a cascode row stands beside the upper one, when there is room
+    cascode_width, cascode_length = size(params, "cascode")
+    small_width = max(size(params, plan[name].kind)[0] for name in ("refswitch", "amplifier"))
+    beside_x = snap(cascode1.right + 0.7)
+    beside_width = row_width(cascode_width, cascode_length, len(plan["refcascode"].labels))
+    beside = cascode_width > small_width and beside_x + beside_width + 0.41 + SPACE <= core_right + 0.5
     gaps = {"refcascode": 0.8, "amplifier": 1.4}
     x = core_left + 1.6
     drawn_small = {}
     for name in small:
+        if name == "refcascode" and beside:
+            continue
         x += gaps.get(name, 0.0)
         drawn_small[name] = place(plan[name], y, x)
         x = drawn_small[name].right
+    if beside:
+        drawn_small["refcascode"] = place(plan["refcascode"], snap(y + small_width - cascode_width), beside_x)
     switch, cascode, amplifier = (drawn_small[name] for name in small)
     glink = snap(cascode.right - 0.15 + 0.41 + VERTICAL / 2 - 0.15)
     clink = snap(amplifier.left + 0.15 - 0.41 - VERTICAL / 2 + 0.15)
-    if clink - glink < VERTICAL + RULES["m1_space"]:
+    if not beside and clink - glink < VERTICAL + RULES["m1_space"]:
         raise ValueError("no room for the links between the reference cascode and the amplifiers")
     found = strap(cell, switch, -1, small_levels["refswitch"], rail_line=switch.columns[0][0] - 0.08)
     dummy_lines.append(found.pop("dummy"))
     wiring.line(far, found[far])
+    # standing beside, its dummies reach the rail through the rail track
     found = strap(cell, cascode, -1, small_levels["refcascode"], ends={"gr": glink + VERTICAL / 2},
-                  rail_line=switch.columns[0][0] - 0.08)
-    found.pop("dummy")
+                  rail_line=None if beside else switch.columns[0][0] - 0.08)
+    found.pop("dummy", None)
+    full = [amplifier, cascode] if beside else [amplifier]
     gr_line = found["gr"]
     found = strap(cell, amplifier, -1, small_levels["amplifier"], ends={"cr": clink - VERTICAL / 2})
     cr_line = found["cr"]
     a_line = found["a"]
 
-    # their channel above the tallest of them
+    # their channel above the reference switch and the amplifiers, across a taller reference cascode
     small_nets = [rail, "cr", "ar", "iref", "gr", "go"]
     heights = {net: 0.3 for net in small_nets}
-    start = max(drawn.top for drawn in drawn_small.values()) + COLUMN_CLEAR
+    start = max(switch.top, amplifier.top) + COLUMN_CLEAR
     channel = stack_tracks(start, small_nets, heights)
     for drawn in drawn_small.values():
-        kept = drawn.columns if drawn is amplifier else drawn.columns[1:-1]
+        kept = drawn.columns if drawn in full else drawn.columns[1:-1]
         for net in small_nets:
             land(cell, kept, net, channel[net], drawn.top - 0.1)
     column_wire(cell, glink, gr_line[2], channel["gr"][1])
@@ -310,25 +323,67 @@ def draw(cell, params: TrimMirror):
     column_via(cell, clink, (channel["cr"][0] + channel["cr"][1]) / 2)
     small_top = max(span[1] for span in channel.values())
 
-    # loads above, the far rail at their left ends
-    load_x = max(core_left, snap(amplifier.right + 0.5 - params.load_l - 0.89))
+    # side verticals, inner first
+    left = [Vertical("fixed", "left", metal_width(leg_current["fixed"], "metal2", VERTICAL)),
+            Vertical("gate", "left", VERTICAL)]
+    left += [Vertical(net, "left", VERTICAL) for net in params.trim_ports]
+    left += [Vertical("iref", "left", VERTICAL), Vertical("go", "left", VERTICAL), Vertical(far, "left", VERTICAL)]
+    right = [Vertical("a", "right", VERTICAL), Vertical("ar", "right", VERTICAL),
+             Vertical("amprail", "right", VERTICAL)]
+    right += [Vertical(net, "right", metal_width(leg_current[net], "metal1", VERTICAL)) for net in legs[1:]]
+    rail_current = out_current + params.reference_fingers * FINGER_CURRENT + AMPLIFIER_CURRENT
+    # stacked Metal1 and Metal2 carry 3 mA per um together
+    rail_width = metal_width(rail_current / 3, "metal1", VERTICAL)
+    right.append(Vertical(rail, "right", rail_width, stacked=True))
+    # only iref, go and the far rail pass the cascode rows, so the others stay close to the rows below
+    x = snap(min(drawn.left for drawn in list(mirror.values()) + [switch0, switch1]) - 0.5)
+    for vertical in left:
+        if vertical.net in ("iref", "go", far):
+            x = min(x, snap(cascode0.left - 0.5))
+        vertical.x = snap(x - vertical.width)
+        x = vertical.x - SPACE
+    x = snap(core_right + 0.5)
+    for vertical in right:
+        if vertical.stacked:
+            x = snap(x + LANDING)
+        vertical.x = x
+        x = snap(x + vertical.width + SPACE)
+    verticals = {vertical.net: vertical for vertical in left + right}
+
+    # loads upright in the free column at the right, clear of the right verticals below them
+    load_pitch = 1.35
+    gr_centre = snap((channel["gr"][0] + channel["gr"][1]) / 2)
+    origin_y = snap(gr_centre - params.load_l - 0.28)
+    load_bottom = snap(origin_y - 0.61 - LOAD_CLEAR)
+    tops = {net: max(box[3] for box in wiring.tracks[net]) + 0.1 for net in legs[1:]}
+    tops[rail] = max((box[2] + box[3]) / 2 for box in wiring.tracks[rail]) + LANDING / 2 + 0.1
+    reach = {net: (verticals[net].x, verticals[net].x + verticals[net].width) for net in legs[1:]}
+    reach[rail] = (verticals[rail].x - LANDING, verticals[rail].x + verticals[rail].width)
+    load_x = snap(verticals["amprail"].x + VERTICAL + 0.5)
+    load_right = load_x + 2 * load_pitch + 0.3
+    for net in legs[1:] + [rail]:
+        if tops[net] > load_bottom and reach[net][1] > load_x - 0.5 and reach[net][0] < load_right:
+            load_x = snap(reach[net][1] + 0.5)
+            load_right = load_x + 2 * load_pitch + 0.3
     load_ends = {}
-    load_y = small_top + LOAD_CLEAR
-    for index, (name, near, far_net) in enumerate(loads(params)):
-        origin_y = snap(load_y + 0.7)
-        instance = pcell(cell, "rhigh", {"w": f"{params.load_w}u", "l": f"{params.load_l}u", "b": 0},
-                         load_x + 0.61 + index * 1.2, origin_y, rotation=3)
-        box = instance.dbbox()
-        load_ends[near] = (snap(box.right - 0.61 + 0.28), snap(origin_y - 0.25))
-        load_ends.setdefault(far_net, []).append((snap(box.left + 0.61 - 0.28), snap(origin_y - 0.25)))
-        load_y = box.top + 0.6
+    for index, (_, near, _) in enumerate(loads(params)):
+        origin_x = snap(load_x + 0.2 + index * load_pitch)
+        pcell(cell, "rhigh", {"w": f"{params.load_w}u", "l": f"{params.load_l}u", "b": 0}, origin_x, origin_y)
+        load_ends[near] = (snap(origin_x + 0.25), snap(origin_y + params.load_l + 0.28))
+
+    # far ends strapped at the bottom, a wire up their right side and a Metal2 line over the channel
+    far_x = snap(load_x + load_pitch + 0.2 + 0.85)
+    far_y = snap(small_top + 0.1 + 2 * SPACE)
+    rect(cell, "metal1", load_x + 0.22, origin_y - 0.41, far_x + 0.15, origin_y - 0.15)
+    rect(cell, "metal1", far_x - 0.15, origin_y - 0.41, far_x + 0.15, far_y + 0.15)
+    cut_array(cell, "via1", far_x - 0.15, far_y - 0.15, far_x + 0.15, far_y + 0.15, 0.05, 0.05)
 
     # tracks of the small channel, with their ends
     spans = {}
     for net in small_nets:
         found = []
         for drawn in drawn_small.values():
-            kept = drawn.columns if drawn is amplifier else drawn.columns[1:-1]
+            kept = drawn.columns if drawn in full else drawn.columns[1:-1]
             found += [x for x, name in kept if name == net]
         spans[net] = [min(found) - 0.2, max(found) + 0.2] if found else None
     spans["cr"][1] = max(spans["cr"][1], clink + 0.2)
@@ -343,33 +398,9 @@ def draw(cell, params: TrimMirror):
     for net in ("gr", "go"):
         x, y_end = load_ends[net]
         centre = (channel[net][0] + channel[net][1]) / 2
-        rect(cell, "metal1", x - 0.15, centre - VIA_PAD[1], x + 0.15, y_end + 0.13)
+        rect(cell, "metal1", x - 0.15, min(centre, y_end) - 0.13, x + 0.15, max(centre, y_end) + VIA_PAD[1])
         column_via(cell, x, centre)
     small_tracks = {net: (spans[net][0], spans[net][1], *channel[net]) for net in small_nets}
-
-    # side verticals, inner first
-    left = [Vertical("fixed", "left", metal_width(leg_current["fixed"], "metal2", VERTICAL)),
-            Vertical("gate", "left", VERTICAL), Vertical("iref", "left", VERTICAL)]
-    left += [Vertical(net, "left", VERTICAL) for net in params.trim_ports]
-    left += [Vertical("go", "left", VERTICAL), Vertical(far, "left", VERTICAL)]
-    right = [Vertical("a", "right", VERTICAL), Vertical("ar", "right", VERTICAL),
-             Vertical("amprail", "right", VERTICAL)]
-    right += [Vertical(net, "right", metal_width(leg_current[net], "metal1", VERTICAL)) for net in legs[1:]]
-    rail_current = out_current + params.reference_fingers * FINGER_CURRENT + AMPLIFIER_CURRENT
-    # stacked Metal1 and Metal2 carry 3 mA per um together
-    rail_width = metal_width(rail_current / 3, "metal1", VERTICAL)
-    right.append(Vertical(rail, "right", rail_width, stacked=True))
-    x = snap(core_left - 0.5)
-    for vertical in left:
-        vertical.x = snap(x - vertical.width)
-        x = vertical.x - SPACE
-    x = snap(core_right + 0.5)
-    for vertical in right:
-        if vertical.stacked:
-            x = snap(x + LANDING)
-        vertical.x = x
-        x = snap(x + vertical.width + SPACE)
-    verticals = {vertical.net: vertical for vertical in left + right}
 
     # landings on the left: fixed tracks run out to their own Metal2; gate lines through vias
     fixed = verticals["fixed"]
@@ -391,10 +422,8 @@ def draw(cell, params: TrimMirror):
         cut_array(cell, "via1", vertical.x, centre - 0.105, vertical.x + vertical.width, centre + 0.105, 0.05, 0.01)
         vertical.landings.append((centre - 0.105, centre + 0.105))
     vertical = verticals[far]
-    for x, y_end in load_ends[far]:
-        rect(cell, "metal1", vertical.x, y_end - 0.15, x + 0.13, y_end + 0.15)
-        cut_array(cell, "via1", vertical.x, y_end - 0.15, vertical.x + vertical.width, y_end + 0.15, 0.05, 0.05)
-        vertical.landings.append((y_end - 0.15, y_end + 0.15))
+    rect(cell, "metal2", vertical.x, far_y - 0.15, far_x + 0.15, far_y + 0.15)
+    vertical.landings.append((far_y - 0.15, far_y + 0.15))
 
     # landings on the right: tracks through via arrays, rail on its own stacked metals
     def right_landing(vertical, x2, y1, y2, current=0.0):
@@ -428,8 +457,18 @@ def draw(cell, params: TrimMirror):
     right_landing(verticals["ar"], x2, y1, y2)
     right_landing(verticals["a"], a_span[1], *a_low)
     vertical = verticals["a"]
-    rect(cell, "metal1", a_line[1] - 0.1, a_line[2], vertical.x + vertical.width, a_line[3])
-    vertical.landings.append((a_line[2], a_line[3]))
+    if beside:
+        # the a line hops over the reference cascode in Metal2
+        jump = snap(cascode.left - 0.5)
+        middle = snap((a_line[2] + a_line[3]) / 2)
+        rect(cell, "metal1", a_line[1] - 0.1, a_line[2], jump, a_line[3])
+        via1(cell, jump, middle)
+        rect(cell, "metal2", jump, middle - 0.15, vertical.x + vertical.width, middle + 0.15)
+        cut_array(cell, "via1", vertical.x, middle - 0.15, vertical.x + vertical.width, middle + 0.15, 0.05, 0.05)
+        vertical.landings.append((middle - 0.15, middle + 0.15))
+    else:
+        rect(cell, "metal1", a_line[1] - 0.1, a_line[2], vertical.x + vertical.width, a_line[3])
+        vertical.landings.append((a_line[2], a_line[3]))
     top_rail = wiring.tracks[rail][-1]
     right_landing(verticals["amprail"], top_rail[1], top_rail[2], top_rail[3])
     x1, x2, y1, y2 = small_tracks[rail]
@@ -459,10 +498,16 @@ def draw(cell, params: TrimMirror):
     inner = (snap(box.left - clear), snap(box.bottom - clear), snap(box.right + clear), snap(box.top + clear))
     ring(cell, params.ring, inner, params.ring_width)
 
+    # strips stop short of the loads, which must not lie over Activ, and of a reference cascode beside the rows
     for low, high in strips:
-        rect(cell, "activ", inner[0] - 0.01, low, inner[2] + 0.01, high)
-        rect(cell, "metal1", core_left, low, core_right, high)
-        cut_array(cell, "cont", core_left, low, core_right, high, 0.1, RULES["activ_over_cont"])
+        end = inner[2] + 0.01 if high < load_bottom else load_x - LOAD_CLEAR
+        metal_end = core_right
+        if beside and cascode.bottom < high:
+            end = min(end, cascode.left - 0.7)
+            metal_end = min(metal_end, cascode.left - 0.7)
+        rect(cell, "activ", inner[0] - 0.01, low, end, high)
+        rect(cell, "metal1", core_left, low, metal_end, high)
+        cut_array(cell, "cont", core_left, low, metal_end, high, 0.1, RULES["activ_over_cont"])
 
     # dummies of the rows off the rail reach the ring on the left; the rail lands once on the right
     for x1, x2, y1, y2 in dummy_lines:
