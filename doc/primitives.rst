@@ -9,40 +9,39 @@ Every figure on this page comes from ``signoff run signoff/primitives.toml`` (si
 Design
 ~~~~~~
 
-The trim mirror is the one owner of a stage's bias current. A diode-connected reference takes the reference current, and every output unit is a copy of it in the same row. The output current is the fixed units plus the binary legs of 1, 2 and 4 units that the trim bits switch in::
+The trim mirror is the one owner of a stage's bias current, and it must hold that current over the range of the node it feeds. The reference current enters the diode node ``iref``, which is the gate of the reference pair and the drain of the reference cascode. Every output unit is a copy of the reference pair, and the output current is the fixed units plus the binary legs of 1, 2 and 4 units that the trim bits switch in::
 
     I(out) = Iref * (unit fingers / reference fingers) * (fixed units + code)
 
-Each leg reaches ``out`` through a series switch. The switches run in saturation and act as cascodes, so the drain of a unit sits one switch VGS below the gate of the switch. The fixed units reach ``out`` through switches of the same size per unit that are always on, so every unit sees the same drain voltage and the legs stay in ratio with the fixed part. The PMOS mirror uses PMOS switches, which conduct with the gate low, so its trim inputs are active low (``trim0_b`` to ``trim2_b``).
+With 50 uA into two reference fingers and eight fingers a unit, one unit carries 200 uA, so the mirror gives 1.6 mA at code 0 and 3.0 mA at code 7.
 
-The reference is given in fingers rather than in units, so that a unit can carry several times the reference current. With the reference current of 50 uA into two fingers and eight fingers a unit, one unit carries 200 uA. Eight fixed units and the seven trim units then give 1.6 mA at code 0 and 3.0 mA at code 7. That is inside the LNA's budget of about 3.75 mA for its output stage, and it lets up to 120 um of output device run at 25 uA/um. One code step is 1/8 to 1/15 of the stage current, so with the output transconductance rising as a power of the current between 0.5 and 1 each step is worth 0.3 to 1 dB of gain.
+Each unit's drain reaches a common node ``a`` through a series switch, and ``a`` reaches ``out`` through one cascode of all the units. An amplifier (a common-source device on an ``rhigh`` load to the far rail) senses ``a`` and drives the cascode's gate ``go``, so ``a`` stays at the amplifier's own VGS whatever ``out`` does. The reference branch has the same stack at a quarter of a unit: the reference pair, an always-on switch, a cascode and a second amplifier of the same size that holds the node ``cr`` at the same voltage. The units' drains and the reference pair's drain therefore sit at one voltage at every code, one switch drop below ``a``, and the switch drop is the same in both branches because every switch carries the same current density. The amplifier multiplies the cascode's output resistance by its gain (about 7 in the NMOS cell and 10 in the PMOS cell at tt), so the units see no change of ``out`` until the cascode leaves saturation.
 
-The mirror devices use L = 0.5 um for output resistance and matching. They run at 20 uA/um (NMOS, 1.25 um fingers) and 10 uA/um (PMOS, 2.5 um fingers). The switches use L = 0.13 um, with 16 um (NMOS) and 24 um (PMOS) a unit. A wide switch keeps the cascode's VGS low, so the units' drains stay close to the reference diode's voltage. The widths were raised from 10 and 16 um after a crossing run of the bench on the extracted netlists of those earlier cells (``..._s5x2`` and ``..._s8x2``), in which the narrower switches left the full-scale current 6.3 % (NMOS) and 5.4 % (PMOS) low at ss, -40 C and 1.14 V.
+Two simpler forms were sized first in schematic runs at the three corners, which are not kept in the repository. A plain cascode whose bias copies the reference diode puts the units' drains a full VGS above the rail and needs about 0.7 V of headroom at ``out``. A low-voltage cascode biased from ``iref`` through a resistor kept the window inside 0.45 V of headroom but reached only 10 to 20 kOhm at 3 mA, even with devices larger than the whole old cell, because the lv devices have an intrinsic gain of about 20 at the 0.2 to 0.3 V of VDS they get there. A trim bit that moves a cascode gate between its bias and the rail, as the plan has it, would need a switch that passes a bias of about 0.8 V, which a single NMOS gate at 1.2 V cannot, and a complementary switch would put both wells in each cell. The switches therefore stay driven from the rail and sit under the regulated node, where their on-resistance costs only the switch drop.
 
-.. list-table:: Signed-off trim mirrors
+The PMOS mirror is the same circuit with PMOS devices, sourcing into ``out``. Its switches conduct with the gate low, so its trim inputs are active low (``trim0_b`` to ``trim2_b``), and its loads run from the amplifiers to ``vss``.
+
+.. list-table:: Devices of the signed-off trim mirrors (W of one finger / L in um)
    :header-rows: 1
 
-   * - cell
-     - mirror fingers
-     - reference
-     - unit
-     - fixed units
-     - switch a unit
-     - area (um2)
-   * - ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s8x2``
-     - NMOS 1.25/0.5 um
-     - 2 fingers
-     - 8 fingers
-     - 8
-     - 2 x 8.0/0.13 um
-     - 3055
-   * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s12x2``
-     - PMOS 2.5/0.5 um
-     - 2 fingers
-     - 8 fingers
-     - 8
-     - 2 x 12.0/0.13 um
-     - 3798
+   * - part
+     - NMOS cell
+     - PMOS cell
+   * - mirror unit, 8 fingers; reference pair, 2 fingers
+     - 1.25 / 0.5
+     - 2.5 / 0.5
+   * - switch, 8 fingers a unit, 2 for the reference
+     - 2.0 / 0.13
+     - 4.0 / 0.13
+   * - cascode, 8 fingers a unit, 2 for the reference
+     - 4.0 / 0.3
+     - 12.0 / 0.13
+   * - amplifier, each of two
+     - 4 fingers of 2.0 / 0.5
+     - 8 fingers of 4.0 / 0.5
+   * - amplifier load, each of two
+     - rhigh 0.5 / 14 (45.6 kOhm at tt)
+     - rhigh 0.5 / 46 (149 kOhm at tt)
 
 Ports
 ~~~~~
@@ -54,8 +53,11 @@ Ports
      - NMOS mirror
      - PMOS mirror
    * - ``iref``
-     - reference current into the diode
-     - reference current out of the diode
+     - reference current into the diode (about 0.55 V at tt)
+     - reference current out of the diode (about 0.47 V at tt)
+   * - ``gate``
+     - unit gates; tie to ``iref`` directly or through an RC filter
+     - unit gates; tie to ``iref`` directly or through an RC filter
    * - ``out``
      - output current, sunk
      - output current, sourced
@@ -63,23 +65,127 @@ Ports
      - trim bits, on at VDD
      - (``trim0_b`` to ``trim2_b``) trim bits, on at 0 V
    * - ``vdd``
-     - gate of the always-on switches
-     - supply and n-tap ring
+     - on-level of the always-on switches, far end of the loads
+     - supply, n-tap ring and NWell
    * - ``vss``
      - ground and p-tap ring
-     - gate of the always-on switches
+     - on-level of the always-on switches, far end of the loads
+
+A filter between ``iref`` and ``gate`` carries no DC current, so it does not move the units' gate voltage. The amplifiers draw about 10 uA (NMOS) and 2.4 uA (PMOS) each from the far rail, which is the cell's only current beyond the reference and the output.
 
 Layout
 ~~~~~~
 
-All mirror units are two-finger devices of the kit's ``nmos`` or ``pmos`` PCell, abutted on their shared source columns in one row, in a common-centroid order in which every group (reference, fixed, and each leg) has its centroid at the row centre. The reference pair sits at the centre. A one-finger dummy closes each row end, with its gate, source and drain on the rail. The gates are strapped in GatPoly below the row, and the reference drain joins the strap there. Drains and sources rise in Metal1 to Metal2 tracks above the row, one for the rail and one for each drain group.
+Every device row is a line of two-finger devices of the kit's ``nmos`` or ``pmos`` PCell, abutted on their shared outer columns, with a one-finger dummy of the row's finger size at each end. The dummies' gates and far columns are on the rail. In the mirror and amplifier rows the near column is the rail too, so those dummies are shorted. In the switch, cascode and reference rows the near column is the row's outer net (``a`` or ``cr``), so those dummies are off devices on that net, and LVS compares them. The row plan (``bustle/params/placement.py``) gives every row's order and nets, and both the schematic generator and the layout script are built from it, so the two cannot disagree on a device or a dummy.
 
-The switch row stands beside the mirror row above the tracks, so that no Metal1 column of one row crosses one of the other. Its pairs share their outer columns on ``out``, and each middle column drops to its drain track. The end dummies of the switch row have their gate and far column on the rail and share the inner column with ``out``, so they are off devices rather than shorted ones, and LVS compares them. Each cell sits in its own tap ring (p-tap on ``vss`` for the NMOS mirror, a 1 um n-tap in one NWell on ``vdd`` for the PMOS mirror), and the rail track lands on the ring at both sides.
+The 61 mirror pairs are folded into three rows. The reference pair sits in the middle of the middle row, every other group is split between the middle row and the two outer rows, and the outer rows are each other's reverse, so every group (fixed, leg0, leg1, leg2) has its centroid at the reference pair in both dimensions. The two switch rows and the two cascode rows stand above the mirror rows, each switch row holding half of every group in reverse order of the other. The reference switch, the reference cascode and the amplifier row (the two amplifiers interleaved as ABBA) sit at the top, and the two ``rhigh`` loads stand upright at the right. Each cell sits in its own tap ring (p-tap on ``vss`` for the NMOS mirror, a 1 um n-tap on ``vdd`` in one NWell for the PMOS mirror). The PMOS cell also has two n-tap strips across its inside, joined to the ring, because its p+ Activ would otherwise lie more than 20 um from an n-tap (LU.a). Its loads lie in the NWell, so their bulk is ``vdd``.
+
+Wiring
+~~~~~~
+
+The wiring is sized for the largest current of each net at code 7 and 85 C, from the current-density table of the SG13G2 process specification: Metal1 1 mA/um, Metal2 2 mA/um, 0.3 mA a contact and 0.4 mA a Via1. Every unit and reference finger carries 25 uA at code 7, so a column shared by two fingers carries 50 uA and lands on its track through one Via1. Where Metal1 and Metal2 are stacked, the capacity of the track is the sum of the two. The rail is ``vss`` in the NMOS cell and ``vdd`` in the PMOS cell, and the far rail is the other supply. The figures hold for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - largest current
+     - narrowest Metal1
+     - narrowest Metal2
+     - cuts at each landing
+     - limit
+   * - ``out``
+     - 3.0 mA
+     - 0.16 um column (50 uA)
+     - 1.5 um track, pin at its middle
+     - 1 Via1 a column
+     - 1.5 um of Metal2
+   * - ``a``
+     - 3.0 mA
+     - 0.16 um column (50 uA)
+     - 1.5 um over the switch and cascode rows, joined by a plate across their gate lines
+     - 1 Via1 a column
+     - 1.5 um of Metal2
+   * - rail
+     - 3.1 mA
+     - 1.05 um rail track
+     - 1.05 um rail track stacked on the Metal1, pin at its middle
+     - 6 Via1 where each mirror row lands (1.05 mA, 3 needed)
+     - 1.05 mA + 2.1 mA = 3.15 mA
+   * - rail over each mirror row
+     - 1.05 mA
+     - 0.16 um column (50 uA)
+     - 0.55 um (middle row), 0.5 um (outer rows, 1.0 mA)
+     - 1 Via1 a column
+     - 0.53 um of Metal2
+   * - ``fixed``
+     - 1.6 mA
+     - 0.16 um column
+     - 0.8 um over the switch rows and at the side; 0.55 and 0.3 um beside the mirror rows (1.05 and 0.55 mA)
+     - Metal2 to Metal2, no cut
+     - 0.8 um of Metal2
+   * - ``leg2``
+     - 0.8 mA
+     - 0.8 um side track
+     - 0.4 um over the switch rows; 0.3 and 0.2 um beside the mirror rows (0.55 and 0.25 mA)
+     - 2 Via1
+     - 0.8 um of Metal1, 2 cuts
+   * - ``leg1``
+     - 0.4 mA
+     - 0.4 um side track
+     - 0.2 um
+     - 1 Via1
+     - 0.4 um of Metal1, 1 cut
+   * - ``leg0``
+     - 0.2 mA
+     - 0.3 um side track
+     - 0.2 um
+     - 1 Via1
+     - 0.2 um of Metal1, 1 cut
+   * - far rail
+     - 0.02 mA
+     - 0.21 um gate line
+     - 0.3 um side track
+     - 1 Via1
+     - minimum widths
+   * - ``iref``, ``ar``, ``cr``
+     - 0.05 mA
+     - 0.16 um column
+     - 0.2 um
+     - 1 Via1
+     - minimum widths
+   * - ``gr``, ``go``
+     - 0.01 mA
+     - 0.16 um column
+     - 0.3 um
+     - 1 Via1
+     - minimum widths
+
+The rail track is the stacked strip at the right side of the mirror rows. Each mirror row lands on its Metal1 through a Via1 array beside its Metal2, so each landing carries exactly one row's current. The tap ring joins the rail at one place only, so its Metal1 carries no rail current. ``tests/test_layout.py`` reads the built GDS and holds the ``out`` track, the rail track and the three rail landings of each cell to this table, with copies narrowed or stripped of a via just past each limit.
+
+.. list-table:: Areas
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - old cell (um2)
+     - devices alone (um2)
+   * - ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5``
+     - 2206 (54.7 x 40.3 um)
+     - 3055
+     - about 670
+   * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s4x0p13_c12x0p13_a4x0p5x8_rh0p5x46_k3_g1``
+     - 3888 (55.3 x 70.4 um)
+     - 3798
+     - about 1500
+
+Neither cell reaches half of the old cell's area, and the miss is on ``signoff/pending``. The old cells held only the mirror units and their switches. The cascodes for 3 mA, the amplifiers and the loads add 1.3 to 2.5 times that device area, and the PMOS cascodes (12 um fingers) were kept wide for the compliance margin at ss, -40 C and 1.14 V.
+
 
 Results
 ~~~~~~~
 
-The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/mirror.py``) holds the output at VDD/2, sets each code in turn and reads the output current. One LSB is the unit current that the width ratio gives (200 uA at 50 uA of reference), so a gain error of the mirror shows in the steps as well as in the full-scale error.
+The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/mirror.py``) ties ``gate`` to ``iref``, sweeps the trim code with ``out`` at VDD/2, and then sweeps ``out`` from 0 to VDD in 10 mV steps at code 7. One LSB is the unit current that the width ratio gives (200 uA at 50 uA of reference). The window is the range of ``out``, around VDD/2, over which the code-7 current stays within 1 % of its value at VDD/2, with each edge interpolated between sweep points. Rout is the slope of a least-squares line over VDD/2 +- 50 mV, as headroom over current. The figures below are from ``signoff run signoff/primitives.toml`` on the extracted layouts, in which every row of the configuration was met.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -91,48 +197,64 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
      - smallest step (LSB)
      - largest step (LSB)
      - full-scale error (%)
+     - window (V)
+     - Rout (kOhm)
    * - NMOS
      - tt
      - 1.603
-     - 3.000
-     - 0.996
-     - 1.000
-     - 0.01
+     - 2.988
+     - 0.946
+     - 1.008
+     - -0.40
+     - 0.318 to 1.2
+     - 67.3
    * - NMOS
      - ss_hot
-     - 1.572
-     - 2.943
-     - 0.977
-     - 0.980
-     - -1.91
+     - 1.604
+     - 2.982
+     - 0.945
+     - 1.001
+     - -0.59
+     - 0.343 to 1.2
+     - 39.3
    * - NMOS
      - ff_cold
-     - 1.636
-     - 3.062
-     - 1.016
-     - 1.021
-     - 2.07
+     - 1.603
+     - 2.991
+     - 0.941
+     - 1.013
+     - -0.31
+     - 0.305 to 1.2
+     - 109.5
    * - PMOS
      - tt
-     - 1.568
-     - 2.939
-     - 0.978
-     - 0.981
-     - -2.02
+     - 1.599
+     - 2.983
+     - 0.955
+     - 1.003
+     - -0.57
+     - 0 to 0.858
+     - 68.1
    * - PMOS
      - ss_hot
-     - 1.553
-     - 2.911
-     - 0.969
-     - 0.971
-     - -2.96
+     - 1.598
+     - 2.974
+     - 0.949
+     - 0.997
+     - -0.88
+     - 0 to 0.846
+     - 39.2
    * - PMOS
      - ff_cold
-     - 1.581
-     - 2.965
-     - 0.987
-     - 0.991
-     - -1.16
+     - 1.599
+     - 2.989
+     - 0.957
+     - 1.008
+     - -0.38
+     - 0 to 0.870
+     - 122.7
+
+An edge at 0 or at VDD is the end of the sweep: the current never left the 1 % band on that side. The rows ask for the NMOS window to reach 0.45 V or lower and 0.90 V or higher, and the PMOS window 0.30 V or lower and 0.75 V or higher, with Rout of at least 20 kOhm. The least margins at the corners are 107 mV on the NMOS low edge and 96 mV on the PMOS high edge, both at ss_hot.
 
 .. list-table:: Mismatch, 30 samples at tt
    :header-rows: 1
@@ -140,73 +262,102 @@ The bench ``mirror`` (``benches/mirror.sp`` with the post script ``bustle/bench/
    * - cell
      - smallest step, least (LSB)
      - largest step, greatest (LSB)
-     - full-scale error, mean and sigma (%)
+     - full-scale error, mean and sigma, least and greatest (%)
+     - window edge, worst (V)
+     - Rout, least (kOhm)
    * - NMOS
-     - 0.920
-     - 1.073
-     - 0.23, 2.71
+     - 0.885
+     - 1.095
+     - -0.85 and 2.38, -4.57 and 4.55
+     - 0.320
+     - 62.1
    * - PMOS
-     - 0.954
-     - 1.010
-     - -2.20, 0.74
+     - 0.939
+     - 1.024
+     - -0.53 and 0.78, -1.82 and 1.30
+     - 0.856
+     - 64.2
 
-Every binding row (steps between 0.5 and 1.5 LSB) is met at the three corners and over the samples with a margin of more than 0.4 LSB. The full-scale error stays inside the ±5 % stretch row at the corners. Over mismatch the NMOS mirror's full-scale current has a sigma of 2.7 %, set by the reference pair's small area (2 x 1.25 um x 0.5 um). That row is judged at the corners only, and a larger reference would be the remedy if the LNA needs a tighter absolute current.
+Every binding row holds over the samples with a margin of at least 0.38 LSB on the steps, 106 mV on the window and 42 kOhm on Rout. The full-scale row is a stretch row judged at the corners only, and over mismatch the NMOS full-scale current spreads with a sigma of 2.4 %, so about one sample in 30 can be expected beyond the +-5 % stretch limit (the 30 of this run lay between -4.57 and 4.55 %). The spread is common to every code (code 0 and code 7 move together), so it comes from the reference side. The kit gives lv NMOS a threshold mismatch of 3.9 mV um over the square root of the gate area, so the reference pair of 2 x 1.25 x 0.5 um (1.25 um2) has 3.5 mV of sigma, and at its gm/Id of 7.6 that is 2.7 % of current, which is the spread seen. A larger reference at the same W/L would reduce it as the square root of its area: a reference and units at 2.5/1.0 um fingers would halve it to about 1.3 %, at about 290 um2 more of mirror rows. The PMOS reference has 2.2 mV um and twice the area, which gives its 0.8 %. The LNA's trim and the self-tuning loop absorb a full-scale error of this size, so the smaller reference is kept.
 
-Supply and temperature crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The specification holds from -40 to 85 C and from 1.14 to 1.26 V. Outside CI, the bench was run on the extracted netlists at the crossings of the slow and fast processes with both temperature ends and both supply ends (``signoff sim signoff/primitives.toml mirror --corner ss_hot --at temp=-40,85 --at vdd=1.14,1.2 --samples 0``, and the same with ``--corner ff_cold`` and ``vdd=1.14,1.26``). The output is held at VDD/2 in each. The mirrors have no resistor or capacitor, so the crossings of the passives do not apply.
-
-.. list-table:: Crossings, full-scale error (%) and smallest step (LSB)
+.. list-table:: Supply and temperature crossings, code 7 at VDD/2 (mA), least window margin and least Rout
    :header-rows: 1
 
-   * - process, temperature, supply
-     - NMOS error
-     - NMOS step
-     - PMOS error
-     - PMOS step
-   * - ss, -40 C, 1.14 V
-     - -4.78
-     - 0.948
-     - -4.52
-     - 0.953
-   * - ss, -40 C, 1.2 V
-     - -3.05
-     - 0.966
-     - -3.38
-     - 0.965
-   * - ss, 85 C, 1.14 V
-     - -3.26
-     - 0.963
-     - -4.03
-     - 0.957
-   * - ff, -40 C, 1.14 V
-     - 0.67
-     - 1.002
-     - -1.84
-     - 0.980
-   * - ff, -40 C, 1.26 V
-     - 3.35
-     - 1.029
-     - -0.58
-     - 0.992
-   * - ff, 85 C, 1.14 V
-     - 1.13
-     - 1.007
-     - -1.58
-     - 0.982
-   * - ff, 85 C, 1.26 V
-     - 3.26
-     - 1.029
-     - -0.48
-     - 0.993
+   * - process, temperature
+     - NMOS at 1.14 V
+     - NMOS at 1.26 V
+     - PMOS at 1.14 V
+     - PMOS at 1.26 V
+   * - tt, -40 C
+     - 2.991
+     - 2.992
+     - 2.989
+     - 2.991
+   * - tt, 85 C
+     - 2.975
+     - 2.981
+     - 2.965
+     - 2.972
+   * - ss, -40 C
+     - 2.991
+     - 2.992
+     - 2.989
+     - 2.992
+   * - ss, 85 C
+     - 2.979
+     - 2.985
+     - 2.969
+     - 2.977
+   * - ff, -40 C
+     - 2.990
+     - 2.991
+     - 2.987
+     - 2.990
+   * - ff, 85 C
+     - 2.969
+     - 2.976
+     - 2.958
+     - 2.965
 
-The largest step at each crossing is at most 0.005 LSB above the smallest. Slow, cold and low supply is the worst case, because the switches' VGS is highest there and the units' drains sit lowest. The full-scale error there is 0.2 % inside the stretch row, which is the least margin of the cell.
+The crossings are run by the ``at`` key of the crossing rows (1.14 and 1.26 V with -40 and 85 C at each corner) in every ``signoff run``. The supply moves the code-7 current by at most 0.25 % over 1.14 to 1.26 V. The locked step rows hold at every crossing (0.928 to 1.013 LSB), and so do the window and Rout rows, which are stretch rows there. Their least margins are the PMOS high edge at 0.761 V (ss, -40 C, 1.14 V, 10 mV of margin), the NMOS low edge at 0.362 V (ss, -40 C, 1.26 V), NMOS Rout of 23.3 kOhm (ff, 85 C, 1.14 V) and PMOS Rout of 29.4 kOhm (ss, 85 C, 1.14 V). Rout is lowest when hot, because the amplifiers' gain falls with the loads' resistance (rhigh loses about 13 % from 27 to 85 C). The PMOS high edge is lowest when cold at low supply, because the PMOS amplifier's VGS, and with it the units' VDS, is highest there.
 
-Hand value of the full-scale current
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Hand check
+~~~~~~~~~~
 
-At code 7, 15 units of 8 fingers against a reference of 2 fingers give a width ratio of 60, so the hand value is 60 x 50 uA = 3.000 mA for both mirrors. The bench at tt gives 3.000 mA (NMOS, 0.01 % high) and 2.939 mA (PMOS, 2.0 % low). The difference is the drain voltage of the units, which sit one switch VGS below the switch gate while the reference diode sits at its own VGS, acting through the finite output resistance of the 0.5 um devices. A factor of 2 in the ratio, a swapped bit or a reversed current would show as an error of tens of percent or as unequal steps. The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins whose steps are exactly one LSB.
+``signoff`` does not re-simulate the window or Rout, so ``tests/test_mirror_hand.py`` compares them once with a hand calculation from the operating point. It runs ``benches/mirror_op.sp`` on the schematic netlists at tt, 27 C and 1.2 V, code 7, ``out`` at VDD/2, and ``python -m bustle.bench.handcheck`` prints the table below. The hand Rout is the regulated cascode's::
+
+    Rout = (1 + A) * (gm_c + gmb_c) / gds_c * R_a,   A = gm_amp * (R_load || 1/gds_amp)
+
+where the cascode terms are summed over its pairs and R_a is the resistance at ``a`` looking down (each leg's units in series with their switches, the legs in parallel).
+
+.. list-table:: Hand figures against the same run's sweep
+   :header-rows: 1
+
+   * - figure
+     - NMOS
+     - PMOS
+   * - gm_c + gmb_c, gds_c (mS)
+     - 45.3, 2.72
+     - 57.2, 3.70
+   * - R_a (Ohm)
+     - 574
+     - 519
+   * - A
+     - 7.1
+     - 9.6
+   * - Rout, hand and sweep (kOhm)
+     - 77.4 and 75.0 (1.03)
+     - 84.8 and 80.8 (1.05)
+   * - VDS,sat of unit plus cascode, and edge headroom from the sweep (V)
+     - 0.395 and 0.308 (1.29)
+     - 0.456 and 0.332 (1.37)
+   * - V(a) plus VDS,sat of cascode, and edge headroom (V)
+     - 0.449 and 0.308 (1.46)
+     - 0.476 and 0.332 (1.43)
+
+The test holds Rout to 0.8 to 1.25 of the sweep and the headroom estimates to 0.67 to 1.5, so a factor of 2 or a swapped edge fails it. The headroom estimates lie high because the amplifier raises ``go`` as ``out`` falls, so the cascode keeps its current some way into triode, and the edge comes only when ``go`` nears the far rail. The hand Rout at tt on the schematics (77 and 85 kOhm) also lies near the extracted bench's 67 and 68 kOhm, which include the wiring.
+
+The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins with a known output resistance and compliance knee, whose window and Rout are worked in closed form.
 
 Guard ring with dummies
 -----------------------
@@ -223,11 +374,11 @@ The ring helper draws a closed Activ ring with contacts and Metal1 around a box.
    * - ``ring_p_w0p5_d2_1x0p5``
      - p-tap, 0.5 um
      - ``vss``
-     - 17.7
+     - 16.9
    * - ``ring_n_w1_d2_1x0p5``
      - n-tap in NWell, 1.0 um
      - ``vdd``
-     - 31.4
+     - 30.4
 
 Both pass drc and lvs. The extraction of ``ring_p_w0p5_d2_1x0p5`` is open on ``signoff/pending``: its every shape is on ``vss``, which is also the substrate, so it has no wiring capacitance, and the pex check refuses a netlist with 0 fF. ``tests/test_cells.py`` checks that its schematic has the single net ``vss``.
 
@@ -236,4 +387,4 @@ Ring and dummy check
 
 ``make check-rings`` runs ``bustle/checks/rings.py`` on every built layout. Extraction gives only R and C, so a lost ring or dummy would not show in simulation. The check takes the ring type that a cell needs from its name, fails a cell whose gates are not all inside a closed tap ring of that type, and fails a device row whose first or last gate is not on the ring's net. Its messages contain ``ring missing``, ``wrong ring type``, ``ring open``, ``device outside ring``, ``dummy missing``, ``no devices``, ``empty layout``, ``cannot read`` and ``missing file``. Its cases are in ``tests/test_rings.py``.
 
-Two faults of ``signoff/primitives.toml`` plant a layout bug in a copy of the project: the NMOS mirror drawn without its ring, and the mirror row of the NMOS mirror without its right end dummy. In the signoff run above the check caught both, printing ``ring missing`` and ``dummy missing``.
+Two faults of ``signoff/primitives.toml`` plant a layout bug in a copy of the project: the NMOS mirror drawn without its ring, and the lowest mirror row of the NMOS mirror without its right end dummy. In the signoff run above the check caught both, printing ``ring missing`` and ``dummy missing``.
