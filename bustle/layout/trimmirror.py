@@ -127,6 +127,21 @@ def draw(cell, params: TrimMirror):
         return device_row(cell, params.polarity, row, width, length, nets_of(row),
                           rail, centred(params, row) if x is None else x, y)
 
+    def stacked_pair(kind, y, levels):
+        # two rows of one column order, joined column by column, gate lines below the first and above the second
+        first = place(plan[f"{kind}0"], y)
+        second = place(plan[f"{kind}1"], snap(first.top + CASCADE_GAP))
+        if first.columns != second.columns:
+            raise ValueError(f"the two {kind} rows must have the same column order")
+        for x, _ in first.columns:
+            column_wire(cell, x, first.top - 0.1, second.bottom + 0.1)
+        for drawn, side in ((first, -1), (second, 1)):
+            found = strap(cell, drawn, side, levels, rail_line=drawn.columns[0][0] - 0.08)
+            dummy_lines.append(found.pop("dummy"))
+            for net, box in found.items():
+                wiring.line(net, box)
+        return first, second
+
     def count(names, net):
         total = 0
         for name in names:
@@ -196,18 +211,8 @@ def draw(cell, params: TrimMirror):
 
     # switch rows, one column wire through both, gate lines outside them
     y = snap(mirror["mirror2"].top + zone_depth(2) + RULES["poly_space"] + zone_depth(len(trims) + 1))
-    switch0 = place(plan["switch0"], y)
-    switch1 = place(plan["switch1"], snap(switch0.top + CASCADE_GAP))
-    if switch0.columns != switch1.columns:
-        raise ValueError("the two switch rows must have the same column order")
-    for x, _ in switch0.columns:
-        column_wire(cell, x, switch0.top - 0.1, switch1.bottom + 0.1)
     dummy_lines = []
-    for drawn, side in ((switch0, -1), (switch1, 1)):
-        found = strap(cell, drawn, side, switch_levels, rail_line=drawn.columns[0][0] - 0.08)
-        dummy_lines.append(found.pop("dummy"))
-        for net, box in found.items():
-            wiring.line(net, box)
+    switch0, switch1 = stacked_pair("switch", y, switch_levels)
 
     heights = {net: metal_width(leg_current[net], "metal2", 0.2) for net in legs}
     heights["a"] = metal_width(params.units * params.unit_fingers * FINGER_CURRENT, "metal2", 0.2)
@@ -238,16 +243,7 @@ def draw(cell, params: TrimMirror):
 
     y = snap(strip(switch1.top + zone_depth(len(trims) + 1) + RULES["poly_space"]) + RULES["poly_space"]
              + zone_depth(2))
-    cascode0 = place(plan["cascode0"], y)
-    cascode1 = place(plan["cascode1"], snap(cascode0.top + CASCADE_GAP))
-    if cascode0.columns != cascode1.columns:
-        raise ValueError("the two cascode rows must have the same column order")
-    for x, _ in cascode0.columns:
-        column_wire(cell, x, cascode0.top - 0.1, cascode1.bottom + 0.1)
-    for drawn, side in ((cascode0, -1), (cascode1, 1)):
-        found = strap(cell, drawn, side, cascode_levels, rail_line=drawn.columns[0][0] - 0.08)
-        dummy_lines.append(found.pop("dummy"))
-        wiring.line("go", found["go"])
+    cascode0, cascode1 = stacked_pair("cascode", y, cascode_levels)
     out_current = params.units * params.unit_fingers * FINGER_CURRENT
     height = metal_width(out_current, "metal2", 0.2)
     a_high = (snap(cascode0.bottom + VIA_PAD[1] - 0.1), snap(cascode0.bottom + VIA_PAD[1] - 0.1 + height))
