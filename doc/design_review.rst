@@ -243,8 +243,10 @@ Findings
      - The units are folded into three rows with a common centroid in two
        dimensions, the reference pair at the array's centre, and the ring is
        drawn tight.
-     - Cell areas printed by ``signoff run``, held under half of the old
-       areas by ``tests/test_layout.py``.
+     - Cell areas printed by ``signoff run`` (2206 and 3888 um2). Half of
+       the old areas is not reached, because the cascodes, amplifiers and
+       loads add device area, and the case stays in ``tests/test_layout.py``
+       as an expected failure and on ``signoff/pending``.
    * - 10.5
      - No place for the gate filter
      - The unit gates and the reference diode were one net, so the RC filter

@@ -6,12 +6,12 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from bustle.params import GuardRing, TrimMirror, lookup  # noqa: E402
+from bustle.params import LAYERS, GuardRing, TrimMirror, lookup  # noqa: E402
 from bustle.layout import ring, trimmirror  # noqa: E402
 from bustle.layout.draw import new_layout  # noqa: E402
 
 DRAWERS = {TrimMirror: trimmirror.draw, GuardRing: ring.draw}
-PIN_LAYERS = {(8, 2), (10, 2)}
+PIN_LAYERS = {LAYERS["metal1_pin"], LAYERS["metal2_pin"]}
 
 
 def flatten_kit(cell):
