@@ -1,5 +1,8 @@
 import math
+import os
 import random
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -275,3 +278,32 @@ def test_cell_without_pins_fails(tmp_path):
         out_wiring(layout, top)
     with pytest.raises(ValueError):
         rail_wiring(layout, top, TRIM_MIRROR_N.rail)
+
+
+# a primitive placed in a larger cell stays an instance of its own cell
+
+def test_primitive_is_placed_as_an_instance(tmp_path):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    out = tmp_path / "block.gds"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "place_instance.py"),
+                             "-rd", f"root={ROOT}", "-rd", f"out={out}"],
+                            capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": str(kit)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    (top,) = layout.top_cells()
+    assert top.name == "block"
+    children = [instance.cell.name for instance in top.each_inst()]
+    assert children == [TRIM_MIRROR_N.name] * 2
+    mirror = layout.cell(TRIM_MIRROR_N.name)
+    assert mirror.child_cells() == 0
+
+    # the placed cell holds exactly the shapes of the built one
+    built_layout, built_top = read(built(TRIM_MIRROR_N))
+    for name in ["activ", "gatpoly", "metal1", "metal2", "via1"]:
+        placed = db.Region(mirror.begin_shapes_rec(layout.layer(*LAYERS[name])))
+        alone = db.Region(built_top.begin_shapes_rec(built_layout.layer(*LAYERS[name])))
+        assert (placed ^ alone).is_empty(), name
+
