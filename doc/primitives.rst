@@ -319,7 +319,7 @@ Every binding row holds over the samples with a margin of at least 0.38 LSB on t
      - 2.958
      - 2.965
 
-The crossings are run by the ``at`` key of the crossing rows (1.14 and 1.26 V with -40 and 85 C at each corner) in every ``signoff run``. The supply moves the code-7 current by at most 0.25 % over 1.14 to 1.26 V. The locked step rows hold at every crossing (0.928 to 1.013 LSB), and so do the window and Rout rows, which are stretch rows there. Their least margins are the PMOS high edge at 0.761 V (ss, -40 C, 1.14 V, 10 mV of margin), the NMOS low edge at 0.362 V (ss, -40 C, 1.26 V), NMOS Rout of 23.3 kOhm (ff, 85 C, 1.14 V) and PMOS Rout of 29.4 kOhm (ss, 85 C, 1.14 V). Rout is lowest when hot, because the amplifiers' gain falls with the loads' resistance (rhigh loses about 13 % from 27 to 85 C). The PMOS high edge is lowest when cold at low supply, because the PMOS amplifier's VGS, and with it the units' VDS, is highest there.
+The crossings are run by the ``at`` key of the crossing rows (1.14 and 1.26 V with -40 and 85 C at each corner) in every ``signoff run``. The supply moves the code-7 current by at most 0.25 % over 1.14 to 1.26 V, and the full-scale error stays between -1.41 and -0.26 % at the crossings. The locked step rows hold at every crossing (0.928 to 1.013 LSB), and so do the window and Rout rows, which are stretch rows there. Their least margins are the PMOS high edge at 0.761 V (ss, -40 C, 1.14 V, 10 mV of margin), the NMOS low edge at 0.362 V (ss, -40 C, 1.26 V), NMOS Rout of 23.3 kOhm (ff, 85 C, 1.14 V) and PMOS Rout of 29.4 kOhm (ss, 85 C, 1.14 V). Rout is lowest when hot, because the amplifiers' gain falls with the loads' resistance (rhigh loses about 13 % from 27 to 85 C). The PMOS high edge is lowest when cold at low supply, because the PMOS amplifier's VGS, and with it the units' VDS, is highest there.
 
 Hand check
 ~~~~~~~~~~
