@@ -71,7 +71,7 @@ Ports
      - ground and p-tap ring
      - on-level of the always-on switches, far end of the loads
 
-A filter between ``iref`` and ``gate`` carries no DC current, so it does not move the units' gate voltage. The amplifiers draw about 10 uA (NMOS) and 2.4 uA (PMOS) each from the far rail, which is the cell's only current beyond the reference and the output.
+A filter between ``iref`` and ``gate`` carries no DC current, so it does not move the units' gate voltage. The amplifiers' loop is slow, because its pole is set by the load resistance and the cascode's gate capacitance (tens of ns), so the raised output resistance holds only far below the RF band, and at RF ``out`` sees the plain cascode. No transient or AC bench of the cell is in the configuration yet. The amplifiers draw about 10 uA (NMOS) and 2.4 uA (PMOS) each from the far rail, which is the cell's only current beyond the reference and the output.
 
 Layout
 ~~~~~~
