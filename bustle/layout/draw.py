@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -74,12 +73,6 @@ def contacts(cell, x1, y1, x2, y2, cut="cont"):
     return cut_array(cell, cut, x1, y1, x2, y2, 0.0, 0.0)
 
 
-def via_joint(cell, x1, y1, x2, y2):
-    """Via1 array where a Metal1 and a Metal2 shape overlap in the box; both metals are drawn over it."""
-    rect(cell, "metal1", x1, y1, x2, y2)
-    rect(cell, "metal2", x1, y1, x2, y2)
-    end = RULES["m1_over_via1_end"]
-    return cut_array(cell, "via1", x1, y1, x2, y2, end, end)
 
 
 def via1(cell, x, y):
@@ -103,12 +96,6 @@ def column_wire(cell, x, y1, y2):
     rect(cell, "metal1", x - half, y1, x + half, y2)
 
 
-def poly_contact(cell, x, y):
-    """A contact on GatPoly centred at (x, y), with poly and a Metal1 pad large enough for M1.d."""
-    half = RULES["cont_size"] / 2
-    rect(cell, "gatpoly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
-    rect(cell, "cont", x - half, y - half, x + half, y + half)
-    rect(cell, "metal1", x - 0.13, y - 0.185, x + 0.13, y + 0.185)
 
 
 def label(cell, name, text, x, y):
@@ -326,7 +313,3 @@ def ring(cell, kind, inner, width):
         grow = RULES["nwell_over_ntap"] + 0.01
         rect(cell, "nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     return outer
-
-
-def cuts_needed(current, per_cut):
-    return max(1, math.ceil(current / per_cut - 1e-9))

@@ -46,10 +46,9 @@ class Vertical:
 
 @dataclass
 class Wiring:
-    """Tracks (Metal2) and lines (Metal1) by net, and the cuts of every landing on a side vertical."""
+    """Tracks (Metal2) and lines (Metal1) by net."""
     tracks: dict = field(default_factory=dict)
     lines: dict = field(default_factory=dict)
-    joints: list = field(default_factory=list)
 
     def track(self, net, box):
         self.tracks.setdefault(net, []).append(box)
@@ -441,7 +440,6 @@ def draw(cell, params: TrimMirror):
         needed = math.ceil(current / CUT_CURRENT - 1e-9)
         if cuts < needed:
             raise ValueError(f"{cuts} cuts land {current:.2f} mA of {vertical.net}, {needed} are needed")
-        wiring.joints.append((vertical.net, (y1 + y2) / 2, cuts, current))
         return cuts
 
     for net in legs[1:]:
