@@ -31,7 +31,8 @@ mirrors' crossing runs in row 7.1, none of them has been simulated here.
 Rows 10.1 to 10.5 are the findings of the circuit review of the first trim
 mirrors, which ran their extracted netlists with the kit's models. Rows 14 to
 18 are the findings of the review of the ratio scheme of self-tuning, worked by
-hand and with a simulated detector.
+hand and with a simulated detector. Rows 19.1 to 19.4 are the findings of a
+probe of the ring and dummy check with 45 layout variants of the built cells.
 
 Findings
 --------
@@ -309,6 +310,54 @@ Findings
        attenuator.
      - ``signoff run signoff/selftune.toml``. On ``signoff/pending`` until
        the self-tuning cells exist.
+   * - 19.1
+     - Ring check chosen by the top cell's name
+     - A mirror without a ring under a top cell named ``chip``, or with its
+       top renamed (``TOP``, or the name in upper case), passed as needing no
+       ring.
+     - high
+     - The check finds every cell registered in ``bustle/params`` at any
+       depth and takes the ring it needs from its parameter set. A file with
+       no registered cell fails, and so do gates outside every registered
+       cell.
+     - Cases ``top_renamed``, ``top_upper_case``, ``chip_ringless_mirror``,
+       ``chip_flattened``, ``chip_loose_device`` and the other ``chip_*``
+       cases in ``tests/cases/rings``.
+   * - 19.2
+     - Dummies judged by x alone and by the gate's net alone
+     - A good mirror turned by 90 or 270 degrees, mirrored about the diagonal
+       or placed as an R90 instance failed with ``dummy missing``. A 0.5 um
+       dummy in a row of 1.25 um fingers, or one of L = 0.13 um in a row of
+       0.5 um, passed. A dummy tied through Via2 and Metal3 failed.
+     - medium
+     - Row ends are taken along the axis of each row, a dummy counts only with
+       the row's finger size and pitch and with its gate and far diffusion on
+       the rail, and nets are traced through every metal and via.
+     - Cases ``rotated_*``, ``mirrored_*``, ``pmos_*``, ``ring_*rotated*``,
+       ``chip_r90_instance``, ``chip_m45_instance``, ``dummy_narrow``,
+       ``dummy_short``, ``dummy_off_pitch``, ``dummy_metal3`` and the other
+       ``dummy_*`` cases.
+   * - 19.3
+     - Corner touches closed the ring, and the NWell was not asked for
+     - A ring of four bars without corner squares, or with one missing,
+       passed, because the merge joined shapes that touch only at a corner. An
+       NWell drawn only under the n-tap ring, with the PMOS rows in the
+       substrate, passed.
+     - high
+     - Tap pieces are joined only along an edge, and every PMOS gate must lie
+       in the NWell that holds the n-tap ring.
+     - Cases ``ring_no_corners``, ``ring_one_corner_missing``,
+       ``ring_metal1_bridge`` and ``nwell_only_under_ring``.
+   * - 19.4
+     - An untied ring was reported as missing dummies
+     - With every ring contact removed, or the link from the rail to the ring
+       removed, the messages spoke of dummies, not of the ring.
+     - low
+     - Every side of the ring must hold a contact under Metal1 and the ring
+       must be on the net of the cell's rail pin. The dummies are judged only
+       on a tied ring.
+     - Cases ``ring_contacts_removed``, ``ring_side_uncontacted`` and
+       ``ring_rail_cut``.
 
 Finding 4, the W/2 fault
 ------------------------

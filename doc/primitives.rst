@@ -380,11 +380,40 @@ The ring helper draws a closed Activ ring with contacts and Metal1 around a box.
      - ``vdd``
      - 30.4
 
-Both pass drc and lvs. The extraction of ``ring_p_w0p5_d2_1x0p5`` is open on ``signoff/pending``: its every shape is on ``vss``, which is also the substrate, so it has no wiring capacitance, and the pex check refuses a netlist with 0 fF. ``tests/test_cells.py`` checks that its schematic has the single net ``vss``.
+Both pass drc and lvs. The extraction of ``ring_p_w0p5_d2_1x0p5`` is open on ``signoff/pending``: its every shape is on ``vss``, which is also the substrate, so it has no wiring capacitance, and the pex check refuses a netlist with 0 fF. With ``parasitics = "rc"`` the extraction of that run gives 13 resistors, which join the two dummies' contact columns, gates and body terminals to the ``vss`` pin. ``tests/test_cells.py`` checks that its schematic has the single net ``vss``.
 
 Ring and dummy check
 --------------------
 
-``make check-rings`` runs ``bustle/checks/rings.py`` on every built layout. Extraction gives only R and C, so a lost ring or dummy would not show in simulation. The check takes the ring type that a cell needs from its name, fails a cell whose gates are not all inside a closed tap ring of that type, and fails a device row whose first or last gate is not on the ring's net. Its messages contain ``ring missing``, ``wrong ring type``, ``ring open``, ``device outside ring``, ``dummy missing``, ``no devices``, ``empty layout``, ``cannot read`` and ``missing file``. Its cases are in ``tests/test_rings.py``.
+``make check-rings`` runs ``bustle/checks/rings.py`` on every built layout. Extraction gives only R and C, so a lost ring or dummy would not show in simulation, and LVS does not see a dummy whose terminals are all on one net.
+
+The check reads a GDS file and looks for every cell whose name a parameter set of ``bustle/params`` registers, at any depth of the hierarchy. Each such cell is flattened on its own and judged in its own frame, so its placement and the name of the top cell do not matter. The ring that a cell needs (a p-tap ring on ``vss`` or an n-tap ring on ``vdd``) and the rail it is tied to come from the cell's parameter set. A registered cell that needs no ring is printed as ``PASS name: no ring needed``. A top cell that is not registered fails if it holds MOS gates of its own, outside every registered cell, and a file with no registered cell fails.
+
+A registered cell that needs a ring is judged as follows, and the first message names the first fault found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Message
+     - Condition
+   * - ``ring missing``
+     - No tap Activ of the cell's type closes around the gates, and none spans them either.
+   * - ``wrong ring type``
+     - The gates sit in a closed ring of the other tap type.
+   * - ``ring open``
+     - Tap Activ of the right type spans the gates but does not close around them. Pieces are joined only where they share an edge, so bars that touch at a corner leave the ring open, and so does a gap bridged in metal.
+   * - ``ring not tied``
+     - A side of the ring (bottom, top, left or right band between its outer box and the box of its holes) holds no contact under Metal1, or the ring's diffusion is not on the net of the cell's rail pin. Nets are traced from Activ and GatPoly through Cont, every metal and every via up to TopMetal2, and a pin is a text with the rail's name on the label, pin or text purpose of a metal. The dummies are not judged on an untied ring, because their tie may run through it.
+   * - ``device outside ring``
+     - A gate lies outside the ring's holes, or, for an n-tap ring, a PMOS gate (Activ under pSD) lies outside the NWell that holds the ring.
+   * - ``dummy missing``
+     - An end gate of a device row is not on the rail, the diffusion beyond it is not on the rail, or it does not sit at the row's pitch from its neighbour.
+   * - ``dummy of the wrong size``
+     - An end gate on the rail has another width or length than the row's fingers.
+
+A device row is one Activ polygon that carries gates. Its ends are taken along the axis on which the gates' extents are disjoint, so the check gives the same answer in all eight orientations, and a row whose gates are not in one line fails as ``dummy missing``. The row's finger size and pitch are the most common among its inner fingers. A dummy's inner diffusion is shared with the row's last device, so it is on that device's outer net. In the mirror rows this is the rail and the dummies are fully shorted. In the switch, cascode and reference rows it is ``a`` or ``cr``, so those dummies are off devices between that node and the rail. The check accepts both, and asks the rail only of the dummy's gate and far diffusion. Other messages are ``no devices``, ``empty cell``, ``empty layout``, ``cannot read`` and ``missing file``.
+
+The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time (renamed tops, the cell under a ``chip`` top, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies, a dummy tied through Metal3, rings without corner squares, untied rings, an NWell only under the ring, loose devices beside a cell, among others) and states the answer a correct check must give. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs.
 
 Two faults of ``signoff/primitives.toml`` plant a layout bug in a copy of the project: the NMOS mirror drawn without its ring, and the lowest mirror row of the NMOS mirror without its right end dummy. In the signoff run above the check caught both, printing ``ring missing`` and ``dummy missing``.

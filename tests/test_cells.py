@@ -7,7 +7,7 @@ import pytest
 
 from dataclasses import fields, replace
 
-from bustle.params import CELLS, RING_P, TRIM_MIRROR_N, TrimMirror, lookup, register, ring_type
+from bustle.params import CELLS, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P, TrimMirror, lookup, register
 from bustle.params.placement import common_centroid, point_symmetric, rows, split_rows, unit_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,10 +42,11 @@ def test_every_mirror_parameter_is_in_the_name(field):
     assert replace(TRIM_MIRROR_N, **{field: other}).name != TRIM_MIRROR_N.name
 
 
-def test_ring_types_from_names():
-    assert ring_type(TRIM_MIRROR_N.name) == "p"
-    assert ring_type("trimmirror_p_x") == "n"
-    assert ring_type("lna") is None
+def test_every_registered_cell_declares_its_ring():
+    assert TRIM_MIRROR_N.ring == "p" and TRIM_MIRROR_P.ring == "n"
+    for params in CELLS.values():
+        assert params.ring in ("p", "n", None)
+        assert params.rail == {"p": "vss", "n": "vdd", None: params.rail}[params.ring]
 
 
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)

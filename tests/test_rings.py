@@ -1,16 +1,23 @@
+import importlib.util
 import random
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
+from bustle.checks import rings
 from bustle.checks.rings import check
-from bustle.params import RING_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P
+from bustle.params import CELLS, RING_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
+CASES = ROOT / "tests" / "cases" / "rings"
+
+# cases the check still gets wrong, each on signoff/pending as bustle:case:rings_<name>
+MISSES = {}
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -38,8 +45,7 @@ def save(layout, folder):
 
 
 def reasons(path):
-    _, problems = check(path)
-    return "; ".join(problems)
+    return "; ".join(problem for verdict in check(path) for problem in verdict.problems)
 
 
 def region(layout, cell, spec):
@@ -82,17 +88,26 @@ def run_check(*paths):
 @pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P, RING_P, RING_N],
                          ids=lambda params: params.name)
 def test_good_cell_passes(params):
-    name, problems = check(built(params))
-    assert name == params.name
-    assert problems == []
+    verdicts = check(built(params))
+    assert [(verdict.name, verdict.ring, verdict.problems) for verdict in verdicts] == [
+        (params.name, params.ring, [])]
 
 
-def test_cell_without_ring_rule_passes(tmp_path):
+def test_cell_registered_without_ring(tmp_path, monkeypatch, capsys):
+    layout, top = load(TRIM_MIRROR_N)
+    top.name = "lna"
+    path = save(layout, tmp_path)
+    monkeypatch.setattr(rings, "CELLS", {**CELLS, "lna": SimpleNamespace(name="lna", ring=None, rail="vss")})
+    assert rings.main([str(path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["PASS lna: no ring needed"]
+
+
+def test_unregistered_top_fails(tmp_path):
     layout, top = load(TRIM_MIRROR_N)
     top.name = "lna"
     result = run_check(save(layout, tmp_path))
-    assert result.returncode == 0
-    assert result.stdout.splitlines() == ["PASS lna: no ring needed"]
+    assert result.returncode == 1
+    assert result.stdout.startswith("FAIL lna: no registered cell")
 
 
 # ring faults
@@ -194,9 +209,8 @@ def test_truncated_file(tmp_path):
 
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.gds"
-    name, problems = check(path)
-    assert name == str(path)
-    assert problems == ["missing file"]
+    verdicts = check(path)
+    assert [(verdict.name, verdict.problems) for verdict in verdicts] == [(str(path), ["missing file"])]
 
 
 # command line
@@ -221,3 +235,87 @@ def test_command_line_all_good():
 
 def test_command_line_without_files():
     assert run_check().returncode != 0
+
+
+# row geometry and choices
+
+def test_row_axis_in_both_orders():
+    along_x = [db.Box(0, 0, 500, 1250), db.Box(1010, 0, 1510, 1250), db.Box(2020, 0, 2520, 1250)]
+    along_y = [db.Box(0, 0, 1250, 500), db.Box(0, 1010, 1250, 1510)]
+    assert rings.row_axis(along_x) == 0
+    assert rings.row_axis(along_x[::-1]) == 0
+    assert rings.row_axis(along_y) == 1
+    assert rings.row_axis(along_y[::-1]) == 1
+
+
+def test_row_axis_of_gates_out_of_line():
+    assert rings.row_axis([db.Box(0, 0, 500, 500), db.Box(600, 600, 1100, 1100)]) is None
+    assert rings.row_axis([db.Box(0, 0, 500, 1250), db.Box(400, 0, 900, 1250)]) is None
+
+
+def test_most_common_in_both_orders():
+    assert rings.most_common([510, 510, 700]) == 510
+    assert rings.most_common([700, 510, 510]) == 510
+    assert rings.most_common([]) is None
+
+
+def test_first_box_in_both_orders():
+    low = db.Box(0, 0, 100, 100)
+    high = db.Box(0, 500, 100, 600)
+    right = db.Box(300, 0, 400, 100)
+    for boxes in ([low, high, right], [right, high, low]):
+        region = db.Region()
+        for box in boxes:
+            region.insert(box)
+        assert rings.first_box(region) == low
+
+
+# layout variants of the built cells
+
+def case_paths():
+    return sorted(path for path in CASES.glob("*.py") if path.stem != "edit")
+
+
+def load_case(path):
+    if str(CASES) not in sys.path:
+        sys.path.insert(0, str(CASES))
+    spec = importlib.util.spec_from_file_location(f"ring_case_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def first_problem(path):
+    problems = [problem for verdict in check(path) for problem in verdict.problems]
+    return problems[0] if problems else "PASS"
+
+
+@pytest.mark.parametrize("path", case_paths(), ids=lambda path: path.stem)
+def test_variant(tmp_path, path, request):
+    if path.stem in MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISSES[path.stem]))
+    case = load_case(path)
+    layout = db.Layout()
+    layout.read(str(built(case.SOURCE)))
+    case.make(layout)
+    variant = tmp_path / "variant.gds"
+    layout.write(str(variant))
+    answer = first_problem(variant)
+    assert answer.startswith(case.ANSWER), answer
+
+
+def test_every_variant_states_its_answer():
+    kinds = ("PASS", "no registered cell", "devices outside every registered cell", "ring missing",
+             "wrong ring type", "ring open", "ring not tied", "device outside ring", "dummy missing",
+             "dummy of the wrong size")
+    for path in case_paths():
+        case = load_case(path)
+        assert case.ANSWER in kinds, path.stem
+        assert case.SOURCE.name in CELLS, path.stem
+
+
+def test_misses_are_listed():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for name in MISSES:
+        assert f"bustle:case:rings_{name} " in pending
+        assert (CASES / f"{name}.py").exists()

@@ -13,6 +13,16 @@ LAYERS = {
     "via1": (19, 0),
     "metal2": (10, 0),
     "metal2_pin": (10, 2),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
     "nwell": (31, 0),
 }
 
@@ -176,15 +186,3 @@ def lookup(name):
         raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}")
     return CELLS[name]
 
-
-def ring_type(name):
-    """Tap ring a cell must have, from its name: 'p', 'n' or None."""
-    if name.startswith("trimmirror_n_") or name.startswith("pair_n_"):
-        return "p"
-    if name.startswith("trimmirror_p_") or name.startswith("pair_p_"):
-        return "n"
-    if name.startswith("ring_p_"):
-        return "p"
-    if name.startswith("ring_n_"):
-        return "n"
-    return None

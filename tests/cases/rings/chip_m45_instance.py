@@ -1,0 +1,12 @@
+# good nmos mirror as an M45 instance under chip
+import klayout.db as db
+
+from bustle.params import TRIM_MIRROR_N
+from edit import wrap
+
+SOURCE = TRIM_MIRROR_N
+ANSWER = "PASS"
+
+
+def make(layout):
+    wrap(layout, db.DTrans(db.DTrans.M45, db.DVector(60.0, 30.0)))

@@ -1,0 +1,312 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from bustle import params
+
+BUILT = Path(__file__).resolve().parents[3] / "build" / "gds"
+
+# the kit draws its own pin and recognition shapes over every gate
+LAYERS = {**params.LAYERS, "via2": (29, 0), "metal3": (30, 0), "gatpoly_pin": (5, 2), "heattrans": (51, 0)}
+GATE_LAYERS = ["gatpoly", "gatpoly_pin", "heattrans"]
+
+
+def top_cell(layout):
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"expected one top cell, found {len(tops)}")
+    return tops[0]
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def units(layout, microns):
+    return round(microns / layout.dbu)
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
+
+
+def draw(cell, name, *shapes):
+    target = cell.shapes(layer(cell.layout(), name))
+    for shape in shapes:
+        target.insert(shape)
+
+
+def remove_shapes(cell, name, target):
+    """Erase every shape of a layer in cell that touches the region target and return how many went."""
+    shapes = cell.shapes(layer(cell.layout(), name))
+    doomed = [shape for shape in shapes.each()
+              if not shape.is_text() and not db.Region(shape.polygon).interacting(target).is_empty()]
+    if not doomed:
+        raise ValueError(f"no {name} shape touches the target")
+    for shape in doomed:
+        shapes.erase(shape)
+    return len(doomed)
+
+
+def cut(cell, name, area):
+    """Clear a layer of cell inside area by trimming the shapes that reach into it, and return what was cleared."""
+    if not isinstance(area, db.Region):
+        area = db.Region(area)
+    shapes = cell.shapes(layer(cell.layout(), name))
+    cleared = db.Region()
+    for shape in [shape for shape in shapes.each() if not shape.is_text()]:
+        polygon = db.Region(shape.polygon)
+        overlap = polygon & area
+        if overlap.is_empty():
+            continue
+        cleared += overlap
+        shapes.erase(shape)
+        shapes.insert(polygon - area)
+    if cleared.is_empty():
+        raise ValueError(f"no {name} inside the area")
+    return cleared.merged()
+
+
+def inside(cell, area):
+    """Every shape of cell, on any layer, that lies wholly inside the box area."""
+    found = []
+    for index in cell.layout().layer_indexes():
+        shapes = cell.shapes(index)
+        for shape in shapes.each():
+            box = shape.bbox()
+            if area.contains(box.p1) and area.contains(box.p2):
+                found.append((shapes, shape))
+    return found
+
+
+def move_inside(cell, area, vector):
+    found = inside(cell, area)
+    for _, shape in found:
+        shape.transform(db.Trans(vector))
+    return len(found)
+
+
+def erase_inside(cell, area):
+    found = inside(cell, area)
+    for shapes, shape in found:
+        shapes.erase(shape)
+    return len(found)
+
+
+# tap ring
+
+def tap_ring(cell):
+    """The one Activ polygon with a hole in it."""
+    rings = [polygon for polygon in region(cell, "activ").each() if polygon.holes()]
+    if len(rings) != 1:
+        raise ValueError(f"expected one tap ring, found {len(rings)}")
+    return rings[0]
+
+
+@dataclass
+class Frame:
+    outer: db.Box
+    inner: db.Box
+
+    corners = ["lower left", "lower right", "upper left", "upper right"]
+
+    def side(self, name):
+        """A side as the ring draws it. The bottom and top run the full width, the left and right fit between."""
+        outer, inner = self.outer, self.inner
+        return {
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        }[name]
+
+    def column(self, name):
+        """The full length of the left or right side, corners included."""
+        if name == "left":
+            return db.Box(self.outer.left, self.outer.bottom, self.inner.left, self.outer.top)
+        return db.Box(self.inner.right, self.outer.bottom, self.outer.right, self.outer.top)
+
+    def corner(self, name):
+        outer, inner = self.outer, self.inner
+        return {
+            "lower left": db.Box(outer.left, outer.bottom, inner.left, inner.bottom),
+            "lower right": db.Box(inner.right, outer.bottom, outer.right, inner.bottom),
+            "upper left": db.Box(outer.left, inner.top, inner.left, outer.top),
+            "upper right": db.Box(inner.right, inner.top, outer.right, outer.top),
+        }[name]
+
+
+def ring_frame(cell):
+    """Outer and inner box of the tap ring. Strips joined to its inner edge are not part of the frame."""
+    ring = tap_ring(cell)
+    holes = db.Region()
+    for hole in range(ring.holes()):
+        holes.insert(db.Polygon(list(ring.each_point_hole(hole))))
+    frame = Frame(ring.bbox(), holes.bbox())
+    for name in ("bottom", "top", "left", "right"):
+        side = db.Region(frame.side(name))
+        if not (side - db.Region(ring)).is_empty():
+            raise ValueError(f"the ring's {name} side is not a full bar")
+    return frame
+
+
+def ring_contacts(cell):
+    return region(cell, "cont") & db.Region(tap_ring(cell))
+
+
+def trim_ring(cell, *areas):
+    """Clear the ring's Activ inside the areas and erase the contacts it no longer encloses."""
+    frame = ring_frame(cell)
+    band = db.Region(frame.outer) - db.Region(frame.inner)
+    for area in areas:
+        cut(cell, "activ", area)
+    enclosure = units(cell.layout(), params.RULES["activ_over_cont"])
+    loose = (region(cell, "cont") & band) - region(cell, "activ").sized(-enclosure)
+    return 0 if loose.is_empty() else remove_shapes(cell, "cont", loose)
+
+
+def remove_tap(cell):
+    """Remove the ring's Activ, contacts and pSD.
+
+    The Metal1 loop stays, because the switch and cascode dummies reach the rail through it.
+    """
+    ring = db.Region(tap_ring(cell))
+    remove_shapes(cell, "cont", ring & region(cell, "cont"))
+    remove_shapes(cell, "psd", ring)
+    remove_shapes(cell, "activ", ring)
+
+
+# device rows
+
+@dataclass
+class Row:
+    activ: db.Polygon
+    gates: list
+
+    @property
+    def box(self):
+        return self.activ.bbox()
+
+    @property
+    def width(self):
+        return self.gates[0].height()
+
+    @property
+    def length(self):
+        return self.gates[0].width()
+
+    def end(self, side):
+        return self.gates[0] if side == "left" else self.gates[-1]
+
+    def far_diffusion(self, side):
+        """The diffusion between the row's end and its end gate."""
+        box, gate = self.box, self.end(side)
+        if side == "left":
+            return db.Box(box.left, box.bottom, gate.left, box.top)
+        return db.Box(gate.right, box.bottom, box.right, box.top)
+
+
+def device_rows(cell):
+    """Rows of the unturned cell from the bottom up, each with its gates from left to right."""
+    activ = region(cell, "activ")
+    gates = activ & region(cell, "gatpoly")
+    rows = []
+    for polygon in activ.each():
+        if polygon.holes():
+            continue
+        found = sorted((box.bbox() for box in (gates & db.Region(polygon)).each()), key=lambda box: box.left)
+        if not found:
+            continue
+        if any(gate.bottom != polygon.bbox().bottom for gate in found):
+            raise ValueError(f"the row at {polygon.bbox()} does not run along x")
+        rows.append(Row(polygon, found))
+    return sorted(rows, key=lambda row: (row.box.bottom, row.box.left))
+
+
+def dummy_poly(cell, gate):
+    """GatPoly of the dummy, its finger and tie."""
+    return region(cell, "gatpoly").interacting(db.Region(gate))
+
+
+def tie_contact(cell, gate):
+    """The contact on the dummy's gate poly, off the Activ."""
+    contacts = (region(cell, "cont") - region(cell, "activ")).interacting(dummy_poly(cell, gate))
+    if contacts.count() != 1:
+        raise ValueError(f"expected one tie contact on the gate at {gate}, found {contacts.count()}")
+    return contacts.bbox()
+
+
+# hierarchy
+
+def wrap(layout, transform=None, name="chip"):
+    """Place the top cell as an instance in a new top cell."""
+    cell = top_cell(layout)
+    chip = layout.create_cell(name)
+    chip.insert(db.DCellInstArray(cell.cell_index(), transform or db.DTrans()))
+    return chip
+
+
+def add_built(layout, cell_params):
+    """Copy another built cell into layout as a new top cell."""
+    if layout.cell(cell_params.name) is not None:
+        raise ValueError(f"{cell_params.name} is in the layout already")
+    source = db.Layout()
+    source.read(str(BUILT / f"{cell_params.name}.gds"))
+    cell = layout.create_cell(cell_params.name)
+    cell.copy_tree(top_cell(source))
+    return cell
+
+
+def place_beside(parent, cell, rotation=db.DTrans.R0, gap=10.0):
+    """Place cell turned by rotation, gap um right of what parent holds, bottoms aligned."""
+    held = parent.dbbox()
+    turned = cell.dbbox().transformed(rotation)
+    shift = db.DVector(held.right + gap - turned.left, held.bottom - turned.bottom)
+    return parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift) * rotation))
+
+
+def shift_dummy(layout, microns):
+    """Set the left end dummy of the lowest row out from the pitch by microns."""
+    cell = top_cell(layout)
+    row = device_rows(cell)[0]
+    box, gate = row.box, row.end("left")
+    shift = units(layout, microns)
+    margin = units(layout, 0.1)
+    landing = region(cell, "via1") & db.Region(row.far_diffusion("left"))
+    tracks = [shape.bbox() for shape in cell.shapes(layer(layout, "metal2")).each()
+              if landing.bbox().inside(shape.bbox())]
+    if landing.count() != 1 or len(tracks) != 1:
+        raise ValueError("the far column has no single via onto one rail track")
+
+    # dummy moved out, diffusion and rail track stretched
+    poly = dummy_poly(cell, gate).bbox()
+    zone = db.Box(box.left - margin, poly.bottom, gate.right + margin // 2, poly.top)
+    if move_inside(cell, zone, db.Vector(-shift, 0)) == 0:
+        raise ValueError("nothing of the dummy moved")
+    draw(cell, "activ", db.Box(box.left - shift, box.bottom, box.left, box.top))
+    track = tracks[0]
+    draw(cell, "metal2", db.Box(track.left - shift, track.bottom, track.left, track.top))
+
+
+def narrow_dummy(layout, microns, finger_w=params.TRIM_MIRROR_N.finger_w):
+    """Draw the left end dummy of the lowest row, of finger_w fingers, microns wide."""
+    cell = top_cell(layout)
+    row = device_rows(cell)[0]
+    if row.width != units(layout, finger_w):
+        raise ValueError(f"the lowest row is not of {finger_w} um fingers")
+    box, gate = row.box, row.end("left")
+    upper = box.bottom + units(layout, microns)
+    enclosure = units(layout, params.RULES["activ_over_cont"])
+    overhang = units(layout, params.RULES["poly_over_activ"])
+
+    # the dummy's own Activ ends where the first pair's begins, as when a narrower kit device is abutted.
+    # Its end cap is then 0.04 um from the wider Activ, which Gat.d flags at any W below the row's.
+    shared = region(cell, "cont") & db.Region(db.Box(gate.right, box.bottom, row.gates[1].left, box.top))
+    cut(cell, "activ", db.Box(box.left, upper, shared.bbox().left - enclosure, box.top))
+
+    # far contacts and end cap to match
+    held = region(cell, "activ").sized(-enclosure)
+    remove_shapes(cell, "cont", (region(cell, "cont") & db.Region(row.far_diffusion("left"))) - held)
+    for name in GATE_LAYERS:
+        cut(cell, name, db.Box(gate.left, upper + overhang, gate.right, box.top + overhang))

@@ -1,0 +1,12 @@
+# nmos mirror content turned by a half
+import klayout.db as db
+
+from bustle.params import TRIM_MIRROR_N
+from edit import top_cell
+
+SOURCE = TRIM_MIRROR_N
+ANSWER = "PASS"
+
+
+def make(layout):
+    top_cell(layout).transform(db.Trans.R180)
