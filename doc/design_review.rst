@@ -32,7 +32,8 @@ Rows 10.1 to 10.5 are the findings of the circuit review of the first trim
 mirrors, which ran their extracted netlists with the kit's models. Rows 14 to
 18 are the findings of the review of the ratio scheme of self-tuning, worked by
 hand and with a simulated detector. Rows 19.1 to 19.4 are the findings of a
-probe of the ring and dummy check with 45 layout variants of the built cells.
+probe of the ring and dummy check with 45 layout variants of the built cells,
+and row 19.5 those of a second probe of the rewritten check with 25 variants.
 
 Findings
 --------
@@ -358,6 +359,22 @@ Findings
        on a tied ring.
      - Cases ``ring_contacts_removed``, ``ring_side_uncontacted`` and
        ``ring_rail_cut``.
+   * - 19.5
+     - Rewritten check misled by implants, labels and hierarchy
+     - 13 of 25 variants were judged wrong, two of them arguably. A row
+       butted to the ring, or a GatPoly line across it, read as a missing
+       ring. A gate made by a chip shape over a cell went unseen. A stray
+       ``vss`` text on a cut-off net passed as the pin. A dummy of the wrong
+       implant passed, and two rows joined by a shared far diffusion failed.
+     - medium
+     - Diffusion is classed by implant and well and taps lose only their gate
+       areas, rail pins are texts on a pin shape among the cell's own shapes,
+       gates owned by registered sub-cells are left to them, chip-level gates
+       are all gates less the owned ones, and a polygon's gates are split into
+       lines.
+     - The 25 variants, now cases in ``tests/cases/rings`` (for example
+       ``butted_row_ring``, ``poly_across_ring``, ``chip_poly_over_ring``,
+       ``label_on_cut_ring``, ``psd_over_dummy``, ``rows_joined_far``).
 
 Finding 4, the W/2 fault
 ------------------------

@@ -9,9 +9,9 @@ import klayout.db as db
 import pytest
 
 from bustle.params import LAYERS, TRIM_MIRROR_N, TRIM_MIRROR_P
+from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds"
 MIRRORS = [TRIM_MIRROR_N, TRIM_MIRROR_P]
 
 # wiring table at code 7 and 85 C (mA per um of width, mA per cut)
@@ -26,22 +26,6 @@ RAIL_LANDINGS = 3
 PIN_OFF_MIDDLE = 0.5
 
 OLD_AREA = {"n": 3055.0, "p": 3798.0}
-
-
-def built(params):
-    path = GDS / f"{params.name}.gds"
-    if not path.exists():
-        pytest.fail(f"{path} is absent, run make build first")
-    return path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path} holds {len(tops)} top cells")
-    return layout, tops[0]
 
 
 def region(layout, top, name):

@@ -11,9 +11,9 @@ import pytest
 from bustle.checks import rings
 from bustle.checks.rings import check
 from bustle.params import CELLS, RING_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P
+from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds"
 CASES = ROOT / "tests" / "cases" / "rings"
 
 # cases the check still gets wrong, each on signoff/pending as bustle:case:rings_<name>
@@ -25,17 +25,8 @@ PSD = (14, 0)
 NWELL = (31, 0)
 
 
-def built(params):
-    path = GDS / f"{params.name}.gds"
-    if not path.exists():
-        pytest.fail(f"{path} is absent, run make build first")
-    return path
-
-
 def load(params):
-    layout = db.Layout()
-    layout.read(str(built(params)))
-    return layout, layout.top_cell()
+    return read(built(params))
 
 
 def save(layout, folder):
@@ -239,18 +230,28 @@ def test_command_line_without_files():
 
 # row geometry and choices
 
-def test_row_axis_in_both_orders():
+def test_row_lines_in_both_orders():
     along_x = [db.Box(0, 0, 500, 1250), db.Box(1010, 0, 1510, 1250), db.Box(2020, 0, 2520, 1250)]
     along_y = [db.Box(0, 0, 1250, 500), db.Box(0, 1010, 1250, 1510)]
-    assert rings.row_axis(along_x) == 0
-    assert rings.row_axis(along_x[::-1]) == 0
-    assert rings.row_axis(along_y) == 1
-    assert rings.row_axis(along_y[::-1]) == 1
+    for boxes in (along_x, along_x[::-1]):
+        axis, lines = rings.row_lines(boxes)
+        assert axis == 0 and len(lines) == 1 and sorted(lines[0]) == sorted(along_x)
+    for boxes in (along_y, along_y[::-1]):
+        axis, lines = rings.row_lines(boxes)
+        assert axis == 1 and len(lines) == 1
 
 
-def test_row_axis_of_gates_out_of_line():
-    assert rings.row_axis([db.Box(0, 0, 500, 500), db.Box(600, 600, 1100, 1100)]) is None
-    assert rings.row_axis([db.Box(0, 0, 500, 1250), db.Box(400, 0, 900, 1250)]) is None
+def test_two_rows_in_one_activ_are_two_lines():
+    lower = [db.Box(0, 0, 500, 1250), db.Box(1010, 0, 1510, 1250)]
+    upper = [db.Box(0, 2000, 500, 3250), db.Box(1010, 2000, 1510, 3250)]
+    for boxes in (lower + upper, upper[::-1] + lower[::-1]):
+        axis, lines = rings.row_lines(boxes)
+        assert axis == 0
+        assert sorted(sorted(line) for line in lines) == [sorted(lower), sorted(upper)]
+
+
+def test_overlapping_gates_form_no_lines():
+    assert rings.row_lines([db.Box(0, 0, 500, 1250), db.Box(400, 0, 900, 1250)]) is None
 
 
 def test_most_common_in_both_orders():

@@ -12,8 +12,9 @@ STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
          "topvia1", "topmetal1", "topvia2", "topmetal2"]
 METALS = STACK[::2]
 
-# label, pin and text purposes of every metal
+# label, pin and text purposes of every metal; a pin is a text over a shape of the pin purpose
 LABEL_PURPOSES = (1, 2, 25)
+PIN_PURPOSE = 2
 
 TAP_NAMES = {"p": "p-tap", "n": "n-tap"}
 OTHER = {"p": "n", "n": "p"}
@@ -51,6 +52,33 @@ def shapes(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def pin_points(cell, text):
+    """Texts of the given name among cell's own shapes that sit on a pin shape of their metal, as (metal, point).
+
+    Pins of the cells below are theirs, not cell's.
+    """
+    layout = cell.layout()
+    found = []
+    for metal in METALS:
+        number, _ = LAYERS[metal]
+        index = layout.find_layer(number, PIN_PURPOSE)
+        if index is None:
+            continue
+        pins = db.Region(cell.shapes(index))
+        for purpose in LABEL_PURPOSES:
+            labels = layout.find_layer(number, purpose)
+            if labels is None:
+                continue
+            for shape in cell.shapes(labels).each():
+                if not shape.is_text() or shape.text_string != text:
+                    continue
+                point = shape.text_pos
+                spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                if not pins.interacting(spot).is_empty():
+                    found.append((metal, point))
+    return found
+
+
 def flat_copy(cell):
     """A flattened copy of cell in a layout of its own, so that it is judged in its own frame."""
     layout = db.Layout()
@@ -62,14 +90,22 @@ def flat_copy(cell):
 
 
 class Cell:
-    """Merged layers and the nets of one flattened cell."""
+    """Merged layers and the nets of one flattened cell; gates are those it owns."""
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, owned=None):
         self.layout = layout
         self.top = top
         self.dbu = layout.dbu
         self.regions = {name: shapes(layout, top, name).merged() for name in LAYERS}
-        self.gates = (self.regions["activ"] & self.regions["gatpoly"]).merged()
+        activ, psd, nwell = (self.regions[name] for name in ("activ", "psd", "nwell"))
+
+        # diffusion by implant and well; a tap has its gate areas cut out
+        self.taps = {"p": (activ & psd) - nwell - self.regions["gatpoly"],
+                     "n": (activ & nwell) - psd - self.regions["gatpoly"]}
+        self.devices = {"n": activ - psd - nwell, "p": activ & psd & nwell}
+        self.gates = (activ & self.regions["gatpoly"]).merged()
+        if owned is not None:
+            self.gates = self.gates - owned
         self._nets()
 
     def _nets(self):
@@ -91,40 +127,20 @@ class Cell:
         self.extractor = extractor
         self.layers = layers
 
-    def pin_nets(self, text):
-        """Nets under every label of the given text on a metal's label, pin or text purpose."""
-        nets = []
-        for metal in METALS:
-            number, _ = LAYERS[metal]
-            for purpose in LABEL_PURPOSES:
-                index = self.layout.find_layer(number, purpose)
-                if index is None:
-                    continue
-                iterator = self.top.begin_shapes_rec(index)
-                while not iterator.at_end():
-                    shape = iterator.shape()
-                    if shape.is_text() and shape.text_string == text:
-                        point = iterator.trans() * shape.text_pos
-                        net = self.extractor.probe_net(self.layers[metal], point)
-                        if net is not None:
-                            nets.append(net)
-                    iterator.next()
-        return nets
+    def pin_nets(self, pins):
+        """Distinct nets under the given pin points, each (metal, point)."""
+        nets = {}
+        for metal, point in pins:
+            net = self.extractor.probe_net(self.layers[metal], point)
+            if net is not None:
+                nets[net.cluster_id] = net
+        return list(nets.values())
 
     def net_shapes(self, nets, layer):
         region = db.Region()
         for net in nets:
             region += self.extractor.shapes_of_net(net, layer, True)
         return region.merged()
-
-
-def tap_activ(cell, kind):
-    """Activ of the given tap type that carries no gate."""
-    regions = cell.regions
-    taps = regions["activ"].not_interacting(cell.gates)
-    if kind == "p":
-        return (taps & regions["psd"]) - regions["nwell"]
-    return (taps & regions["nwell"]) - regions["psd"]
 
 
 def closed_rings(tap, gates):
@@ -157,22 +173,32 @@ def sides(polygon, holes):
     }
 
 
-def ring_problems(cell, kind, rail):
+def ring_problems(cell, kind, rail, pins):
     """Ring faults in the order they are reported; the second value tells whether dummies can be judged."""
     dbu = cell.dbu
     name = TAP_NAMES[kind]
     gates = cell.gates
-    tap = tap_activ(cell, kind)
+    tap = cell.taps[kind]
     rings = closed_rings(tap, gates)
 
     if not rings:
         if spans(tap, gates):
             return [f"ring open: the {name} Activ spans the devices but does not close around them"
                     " (a gap, or pieces that touch only at a corner)"], True
-        if closed_rings(tap_activ(cell, OTHER[kind]), gates):
+        if closed_rings(cell.taps[OTHER[kind]], gates):
             return [f"wrong ring type: the devices sit in a closed {TAP_NAMES[OTHER[kind]]} ring,"
                     f" the cell needs a {name} ring"], False
         return [f"ring missing: no {name} Activ closes around the devices"], False
+
+    # gates beyond the ring, where the tap around them is open or absent
+    problems = []
+    inside = db.Region()
+    for _, holes in rings:
+        inside += holes
+    outside = gates.not_inside(inside.merged())
+    if not outside.is_empty() and spans(tap, outside):
+        return [f"ring open: the {name} Activ spans {count(outside, 'gate')} but does not close around"
+                f" them, the first at {where(first_box(outside), dbu)}"], True
 
     # tie: every side contacted to metal1, and the ring on the rail pin's net
     ring = db.Region()
@@ -182,29 +208,32 @@ def ring_problems(cell, kind, rail):
         for side, band in sides(polygon, holes).items():
             if (contacted & db.Region(band)).is_empty():
                 return [f"ring not tied: no contact to Metal1 on the {side} side of the {name} ring"], False
-    rail_nets = cell.pin_nets(rail)
+    rail_nets = cell.pin_nets(pins)
     if not rail_nets:
         return [f"ring not tied: the cell has no {rail} pin"], False
+    if len(rail_nets) > 1:
+        return [f"ring not tied: the cell's {rail} pins lie on {len(rail_nets)} nets that it does not join"], False
     if ring.not_interacting(cell.net_shapes(rail_nets, cell.diffusion_layer)).count():
         return [f"ring not tied: the {name} ring is not on the net of the {rail} pin"], False
 
-    problems = []
-    inside = db.Region()
-    for _, holes in rings:
-        inside += holes
-    outside = gates.not_inside(inside.merged())
     if not outside.is_empty():
-        first = first_box(outside)
         problems.append(f"device outside ring: {count(outside, 'gate')} outside the {name} ring,"
-                        f" the first at {where(first, dbu)}")
+                        f" the first at {where(first_box(outside), dbu)}")
 
+    # pmos rows in the ring's own well, and no gate on tap Activ
+    misplaced = db.Region()
     if kind == "n":
         well = cell.regions["nwell"].interacting(ring)
-        pmos = (gates & cell.regions["psd"]).not_inside(well)
-        if not pmos.is_empty():
-            first = first_box(pmos)
-            problems.append(f"device outside ring: {count(pmos, 'PMOS gate')} not in the NWell of the"
-                            f" n-tap ring, the first at {where(first, dbu)}")
+        misplaced = (gates & cell.regions["psd"]).not_inside(well)
+        if not misplaced.is_empty():
+            problems.append(f"device outside ring: {count(misplaced, 'PMOS gate')} not in the NWell of the"
+                            f" n-tap ring, the first at {where(first_box(misplaced), dbu)}")
+    # a gate of the wrong implant at a row's end is left to the row, where it is a missing dummy
+    on_tap = (gates & (cell.regions["activ"] - cell.devices["n"] - cell.devices["p"])) - misplaced
+    on_tap = on_tap.not_interacting(cell.regions["activ"].interacting(cell.devices["n"] + cell.devices["p"]))
+    if not on_tap.is_empty():
+        problems.append(f"device outside ring: {count(on_tap, 'gate')} on tap Activ, in no device row,"
+                        f" the first at {where(first_box(on_tap), dbu)}")
     return problems, True
 
 
@@ -214,8 +243,7 @@ class Finger:
     axis: int
 
     def along(self):
-        box = self.box
-        return (box.left, box.right) if self.axis == 0 else (box.bottom, box.top)
+        return interval(self.box, self.axis)
 
     @property
     def centre(self):
@@ -237,15 +265,38 @@ def disjoint(intervals):
     return all(first[1] <= second[0] for first, second in zip(ordered, ordered[1:]))
 
 
-def row_axis(boxes):
-    """0 for a row along x, 1 along y, None when the gates are not in one line."""
-    along_x = disjoint([(box.left, box.right) for box in boxes])
-    along_y = disjoint([(box.bottom, box.top) for box in boxes])
-    if along_x and not along_y:
-        return 0
-    if along_y and not along_x:
-        return 1
-    return None
+def interval(box, axis):
+    return (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+
+
+def groups_across(boxes, axis):
+    """Boxes grouped where their extents across the axis overlap."""
+    groups = []
+    for box in sorted(boxes, key=lambda box: interval(box, 1 - axis)):
+        low, high = interval(box, 1 - axis)
+        if groups and low < groups[-1][0]:
+            groups[-1][0] = max(groups[-1][0], high)
+            groups[-1][1].append(box)
+        else:
+            groups.append([high, [box]])
+    return [members for _, members in groups]
+
+
+def row_lines(boxes):
+    """The axis of a row's gates (0 along x, 1 along y) and their lines, or None when they form no lines.
+
+    One Activ polygon may hold several parallel lines of gates, as where two rows share a far diffusion.
+    The axis that needs the fewer lines is taken.
+    """
+    choices = []
+    for axis in (0, 1):
+        lines = groups_across(boxes, axis)
+        if all(disjoint([interval(box, axis) for box in line]) for line in lines):
+            choices.append((len(lines), axis, lines))
+    if not choices:
+        return None
+    _, axis, lines = min(choices, key=lambda choice: (choice[0], choice[1]))
+    return axis, lines
 
 
 def end_names(axis):
@@ -256,41 +307,57 @@ def most_common(values):
     return Counter(values).most_common(1)[0][0] if values else None
 
 
-def dummy_problems(cell, rail_poly, rail_diffusion):
+def device_lines(cell):
+    """Every line of gates in the device rows, lowest first, with its axis and the row's diffusion."""
+    found = []
+    for kind in ("n", "p"):
+        for row in cell.devices[kind].each():
+            boxes = [polygon.bbox() for polygon in (cell.gates & db.Region(row)).each()]
+            if not boxes:
+                continue
+            lines = row_lines(boxes)
+            if lines is None:
+                found.append((None, boxes, row))
+                continue
+            axis, groups = lines
+            found.extend((axis, group, row) for group in groups)
+    return sorted(found, key=lambda line: (min(box.bottom for box in line[1]), min(box.left for box in line[1])))
+
+
+def dummy_problems(cell, rail_poly, rail_diffusion, dummy_size=None):
+    """Dummy faults of every device row; dummy_size (W, L in dbu) stands in where a row has no inner fingers."""
     dbu = cell.dbu
     problems = []
     diffusion = cell.regions["activ"] - cell.regions["gatpoly"]
-    rows = sorted(cell.regions["activ"].interacting(cell.gates).each(),
-                  key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
-    for number, row in enumerate(rows, start=1):
-        span = row.bbox()
+    for number, (axis, boxes, row) in enumerate(device_lines(cell), start=1):
+        span = db.Box()
+        for box in boxes:
+            span += box
         label = (f"row {number} (x {um(span.left, dbu)} to {um(span.right, dbu)},"
                  f" y {um(span.bottom, dbu)} to {um(span.top, dbu)} um)")
-        boxes = [polygon.bbox() for polygon in (cell.gates & db.Region(row)).each()]
+        if axis is None:
+            problems.append(f"dummy missing in {label}: its gates are not in lines, so it has no ends")
+            continue
         if len(boxes) == 1:
             problems.append(f"dummy missing at both ends of {label}: the row holds a single gate")
-            continue
-        axis = row_axis(boxes)
-        if axis is None:
-            problems.append(f"dummy missing in {label}: its gates are not in one line, so it has no ends")
             continue
 
         fingers = sorted((Finger(box, axis) for box in boxes), key=lambda finger: finger.centre)
         inner = fingers[1:-1]
-        size = most_common([(finger.width, finger.length) for finger in inner])
+        size = most_common([(finger.width, finger.length) for finger in inner]) or dummy_size
         steps = [second.centre - first.centre for first, second in zip(fingers, fingers[1:])]
         pitch = most_common(steps[1:-1])
         if len(steps) == 2 and steps[0] != steps[1]:
             problems.append(f"dummy missing in {label}: its end gates sit {um(steps[0], dbu)} and"
                             f" {um(steps[1], dbu)} um from the middle one, so one is off the pitch")
             continue
-        pieces = diffusion & db.Region(row)
-        if not inner and (fingers[0].width, fingers[0].length) != (fingers[1].width, fingers[1].length):
+        if size is None and (fingers[0].width, fingers[0].length) != (fingers[1].width, fingers[1].length):
             first, second = fingers
             problems.append(f"dummy of the wrong size in {label}: its two end gates are"
                             f" {um(first.width, dbu)} x {um(first.length, dbu)} and"
                             f" {um(second.width, dbu)} x {um(second.length, dbu)} um")
             continue
+        pieces = diffusion & db.Region(row)
 
         for end, finger, neighbour, outward in [(end_names(axis)[0], fingers[0], fingers[1], -1),
                                                  (end_names(axis)[1], fingers[-1], fingers[-2], 1)]:
@@ -312,7 +379,8 @@ def dummy_problems(cell, rail_poly, rail_diffusion):
 
             if size is not None and (finger.width, finger.length) != size:
                 problems.append(f"dummy of the wrong size at {at}:"
-                                f" {um(finger.width, dbu)} x {um(finger.length, dbu)} um in a row of {um(size[0], dbu)} x {um(size[1], dbu)} um fingers")
+                                f" {um(finger.width, dbu)} x {um(finger.length, dbu)} um in a row of"
+                                f" {um(size[0], dbu)} x {um(size[1], dbu)} um fingers")
                 continue
             step = abs(finger.centre - neighbour.centre)
             if pitch is not None and step != pitch:
@@ -321,34 +389,53 @@ def dummy_problems(cell, rail_poly, rail_diffusion):
     return problems
 
 
-def judge(cell, params):
-    """Problems of one registered cell, judged on a flattened copy in its own frame."""
+def judge(cell, params, owned):
+    """Problems of one registered cell, judged on a flattened copy in its own frame.
+
+    Gates that a registered cell below it holds (owned) are left to that cell's own verdict.
+    """
     layout, top = flat_copy(cell)
     if top.bbox().empty():
         return ["empty cell: it holds no shapes"]
-    flat = Cell(layout, top)
+    flat = Cell(layout, top, owned)
     if flat.gates.is_empty():
-        return ["no devices: no GatPoly over Activ"]
+        return ["no devices: no GatPoly over Activ outside its registered cells"]
 
-    kind = params.ring
-    rail = params.rail
-    problems, judge_dummies = ring_problems(flat, kind, rail)
+    pins = pin_points(cell, params.rail)
+    problems, judge_dummies = ring_problems(flat, params.ring, params.rail, pins)
     if not judge_dummies:
         return problems
-    rail_nets = flat.pin_nets(rail)
+    rail_nets = flat.pin_nets(pins)
     rail_poly = flat.net_shapes(rail_nets, flat.layers["gatpoly"])
     rail_diffusion = flat.net_shapes(rail_nets, flat.diffusion_layer)
-    return problems + dummy_problems(flat, rail_poly, rail_diffusion)
+    dummy_size = None
+    if hasattr(params, "dummy_w"):
+        dummy_size = (round(params.dummy_w / layout.dbu), round(params.dummy_l / layout.dbu))
+    return problems + dummy_problems(flat, rail_poly, rail_diffusion, dummy_size)
 
 
-def loose_gates(layout, top, registered):
-    """Gates of top that lie in no registered cell."""
+def gates_in(layout, cell, selected=None):
+    """Gates under cell in its frame, from the shapes of the selected cells only when given."""
     regions = {}
     for name in ("activ", "gatpoly"):
-        iterator = db.RecursiveShapeIterator(layout, top, layout.layer(*LAYERS[name]))
-        iterator.unselect_cells([cell.cell_index() for cell in registered])
+        iterator = db.RecursiveShapeIterator(layout, cell, layout.layer(*LAYERS[name]))
+        if selected is not None:
+            iterator.unselect_all_cells()
+            iterator.select_cells(list(selected))
         regions[name] = db.Region(iterator)
     return (regions["activ"] & regions["gatpoly"]).merged()
+
+
+def owned_gates(layout, cell, registered):
+    """Gates drawn wholly inside the registered cells below cell."""
+    below = set(cell.called_cells())
+    owners = [other.cell_index() for other in registered if other.cell_index() in below]
+    if not owners:
+        return db.Region()
+    selected = set(owners)
+    for index in owners:
+        selected.update(layout.cell(index).called_cells())
+    return gates_in(layout, cell, selected)
 
 
 def check(path, cells=None):
@@ -373,7 +460,7 @@ def check(path, cells=None):
     for top in tops:
         if top.name in cells:
             continue
-        gates = loose_gates(layout, top, registered)
+        gates = gates_in(layout, top) - owned_gates(layout, top, registered)
         if not registered:
             held = count(gates, "MOS gate") if not gates.is_empty() else "shapes"
             verdicts.append(Verdict(top.name, problems=[
@@ -389,7 +476,7 @@ def check(path, cells=None):
         if params.ring is None:
             verdicts.append(Verdict(cell.name))
             continue
-        verdicts.append(Verdict(cell.name, params.ring, judge(cell, params)))
+        verdicts.append(Verdict(cell.name, params.ring, judge(cell, params, owned_gates(layout, cell, registered))))
     return verdicts
 
 

@@ -310,3 +310,44 @@ def narrow_dummy(layout, microns, finger_w=params.TRIM_MIRROR_N.finger_w):
     remove_shapes(cell, "cont", (region(cell, "cont") & db.Region(row.far_diffusion("left"))) - held)
     for name in GATE_LAYERS:
         cut(cell, name, db.Box(gate.left, upper + overhang, gate.right, box.top + overhang))
+
+
+def text(cell, spec, string, point):
+    cell.shapes(cell.layout().layer(*spec)).insert(db.Text(string, db.Trans(point)))
+
+
+def box_ring(outer, inner):
+    return db.Region(outer) - db.Region(inner)
+
+
+def enlarged(box, distance):
+    return box.enlarged(db.Vector(distance, distance))
+
+
+def contact_line(cell, x1, y1, x2, y2, size=160, step=340):
+    """A row or column of contacts centred in the box x1, y1, x2, y2."""
+    horizontal = (x2 - x1) >= (y2 - y1)
+    if horizontal:
+        y = (y1 + y2) // 2
+        count = (x2 - x1 - size - 140) // step + 1
+        start = (x1 + x2) // 2 - (count - 1) * step // 2
+        boxes = [db.Box(start + index * step - size // 2, y - size // 2, start + index * step + size // 2, y + size // 2)
+                 for index in range(count)]
+    else:
+        x = (x1 + x2) // 2
+        count = (y2 - y1 - size - 140) // step + 1
+        start = (y1 + y2) // 2 - (count - 1) * step // 2
+        boxes = [db.Box(x - size // 2, start + index * step - size // 2, x + size // 2, start + index * step + size // 2)
+                 for index in range(count)]
+    draw(cell, "cont", *boxes)
+
+
+def draw_tap_ring(cell, outer, inner, contacts=True):
+    """Activ ring between two boxes, with Metal1 over it and a contact line along each side."""
+    draw(cell, "activ", box_ring(outer, inner))
+    draw(cell, "metal1", box_ring(outer, inner))
+    if contacts:
+        contact_line(cell, outer.left, outer.bottom, outer.right, inner.bottom)
+        contact_line(cell, outer.left, inner.top, outer.right, outer.top)
+        contact_line(cell, outer.left, inner.bottom, inner.left, inner.top)
+        contact_line(cell, inner.right, inner.bottom, outer.right, inner.top)

@@ -1,0 +1,28 @@
+# poly, tie and contacts of the left dummy of the lowest mirror row moved into a subcell placed back in place
+import klayout.db as db
+
+from bustle.params import TRIM_MIRROR_N
+from edit import device_rows, dummy_poly, inside, top_cell, units
+
+SOURCE = TRIM_MIRROR_N
+ANSWER = "PASS"
+
+
+def make(layout):
+    cell = top_cell(layout)
+    row = device_rows(cell)[0]
+    box, gate = row.box, row.end("left")
+    margin = units(layout, 0.1)
+    poly = dummy_poly(cell, gate).bbox()
+    zone = db.Box(box.left - margin, poly.bottom, gate.right + margin // 2, poly.top)
+    found = inside(cell, zone)
+    if not found:
+        raise ValueError("nothing of the dummy found")
+
+    # the subcell holds the shapes in its own frame, with its origin at the dummy's centre
+    origin = gate.center()
+    dummy = layout.create_cell("dummy_finger")
+    for shapes, shape in found:
+        dummy.shapes(shape.layer).insert(shape).transform(db.Trans(-db.Vector(origin)))
+        shapes.erase(shape)
+    cell.insert(db.CellInstArray(dummy.cell_index(), db.Trans(db.Vector(origin))))
