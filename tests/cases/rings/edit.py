@@ -266,26 +266,55 @@ def place_beside(parent, cell, rotation=db.DTrans.R0, gap=10.0):
     return parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift) * rotation))
 
 
+def rail_track(cell, row):
+    """The Metal2 rail track that the left far column of a row lands on through one Via1."""
+    landing = region(cell, "via1") & db.Region(row.far_diffusion("left"))
+    tracks = [shape.bbox() for shape in cell.shapes(layer(cell.layout(), "metal2")).each()
+              if landing.bbox().inside(shape.bbox())]
+    if landing.count() != 1 or len(tracks) != 1:
+        raise ValueError("the far column has no single via onto one rail track")
+    return tracks[0]
+
+
+def left_dummy_zone(cell, row):
+    """Box around the left end dummy of a row with its tie and far column."""
+    gate = row.end("left")
+    margin = units(cell.layout(), 0.1)
+    poly = dummy_poly(cell, gate).bbox()
+    return db.Box(row.box.left - margin, poly.bottom, gate.right + margin // 2, poly.top)
+
+
+def left_dummy_implant(row):
+    """Box over the left end dummy of a row and half its inner column, for an implant edit."""
+    gate, neighbour = row.gates[0], row.gates[1]
+    edge = (gate.right + neighbour.left) // 2
+    return db.Box(row.box.left - 300, row.box.bottom - 300, edge, row.box.top + 300)
+
+
+def cut_rail_link(cell):
+    """Erase the one Metal1 bar from the rail track into the ring's right side; returns the ring's frame."""
+    frame = ring_frame(cell)
+    side = frame.side("right")
+    shapes = cell.shapes(layer(cell.layout(), "metal1"))
+    links = [shape for shape in shapes.each() if shape.bbox().overlaps(side) and shape.bbox().overlaps(frame.inner)]
+    if len(links) != 1:
+        raise ValueError(f"expected one Metal1 link into the ring's right side, found {len(links)}")
+    shapes.erase(links[0])
+    return frame
+
+
 def shift_dummy(layout, microns):
     """Set the left end dummy of the lowest row out from the pitch by microns."""
     cell = top_cell(layout)
     row = device_rows(cell)[0]
-    box, gate = row.box, row.end("left")
+    box = row.box
     shift = units(layout, microns)
-    margin = units(layout, 0.1)
-    landing = region(cell, "via1") & db.Region(row.far_diffusion("left"))
-    tracks = [shape.bbox() for shape in cell.shapes(layer(layout, "metal2")).each()
-              if landing.bbox().inside(shape.bbox())]
-    if landing.count() != 1 or len(tracks) != 1:
-        raise ValueError("the far column has no single via onto one rail track")
+    track = rail_track(cell, row)
 
     # dummy moved out, diffusion and rail track stretched
-    poly = dummy_poly(cell, gate).bbox()
-    zone = db.Box(box.left - margin, poly.bottom, gate.right + margin // 2, poly.top)
-    if move_inside(cell, zone, db.Vector(-shift, 0)) == 0:
+    if move_inside(cell, left_dummy_zone(cell, row), db.Vector(-shift, 0)) == 0:
         raise ValueError("nothing of the dummy moved")
     draw(cell, "activ", db.Box(box.left - shift, box.bottom, box.left, box.top))
-    track = tracks[0]
     draw(cell, "metal2", db.Box(track.left - shift, track.bottom, track.left, track.top))
 
 

@@ -1,17 +1,10 @@
 # ring without its Metal1 link to the rail
 from bustle.params import TRIM_MIRROR_N
-from edit import layer, ring_frame, top_cell
+from edit import cut_rail_link, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "ring not tied"
 
 
 def make(layout):
-    cell = top_cell(layout)
-    frame = ring_frame(cell)
-    side = frame.side("right")
-    shapes = cell.shapes(layer(layout, "metal1"))
-    links = [shape for shape in shapes.each() if shape.bbox().overlaps(side) and shape.bbox().overlaps(frame.inner)]
-    if len(links) != 1:
-        raise ValueError(f"expected one Metal1 link into the ring's right side, found {len(links)}")
-    shapes.erase(links[0])
+    cut_rail_link(top_cell(layout))
