@@ -33,7 +33,8 @@ mirrors, which ran their extracted netlists with the kit's models. Rows 14 to
 18 are the findings of the review of the ratio scheme of self-tuning, worked by
 hand and with a simulated detector. Rows 19.1 to 19.4 are the findings of a
 probe of the ring and dummy check with 45 layout variants of the built cells,
-and row 19.5 those of a second probe of the rewritten check with 25 variants.
+and rows 19.5 and 19.6 those of two probes of the rewritten check with 25
+variants each.
 
 Findings
 --------
@@ -375,6 +376,24 @@ Findings
      - The 25 variants, now cases in ``tests/cases/rings`` (for example
        ``butted_row_ring``, ``poly_across_ring``, ``chip_poly_over_ring``,
        ``label_on_cut_ring``, ``psd_over_dummy``, ``rows_joined_far``).
+   * - 19.6
+     - Rows, rings and owners judged too coarsely
+     - 13 of 25 variants of the second rewrite were judged wrong. A 2 x 2
+       grid of dummies failed when turned. A closed ring whose box covered a
+       device outside it read as open. A PMOS row in an NMOS cell passed.
+       Rows of mixed L, mixed W or wide drain columns failed. A device cell
+       shared with a registered cell, or a gate made by two registered cells,
+       went unowned and unseen.
+     - medium
+     - The row axis comes from the gate edges on the Activ outline, a ring is
+       open only where filling gaps of up to 2 um closes it, the ring's own
+       polarity is refused inside it, a dummy is held to its neighbour and to
+       the column two fingers in, owned gates are taken per placement of each
+       registered cell, and each ring side must reach the rail pin in metal.
+     - The 25 variants, now cases in ``tests/cases/rings`` (for example
+       ``ring_cell_two_rows_r90``, ``ring_notch_device``,
+       ``nmos_cell_pmos_row``, ``extra_row_wide_drains``,
+       ``chip_cells_overlap``, ``ring_left_metal_island``).
 
 Finding 4, the W/2 fault
 ------------------------

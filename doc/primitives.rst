@@ -387,7 +387,7 @@ Ring and dummy check
 
 ``make check-rings`` runs ``bustle/checks/rings.py`` on every built layout. Extraction gives only R and C, so a lost ring or dummy would not show in simulation, and LVS does not see a dummy whose terminals are all on one net.
 
-The check reads a GDS file and looks for every cell whose name a parameter set of ``bustle/params`` registers, at any depth of the hierarchy. Each such cell is flattened on its own and judged in its own frame, so its placement and the name of the top cell do not matter. The ring that a cell needs (a p-tap ring on ``vss`` or an n-tap ring on ``vdd``) and the rail it is tied to come from the cell's parameter set. Gates drawn wholly inside a registered cell below it are left to that cell's own verdict. A registered cell that needs no ring is printed as ``PASS name: no ring needed``. A top cell that is not registered fails if it holds gates outside every registered cell, counting gates that its own shapes make over a cell's shapes, and a file with no registered cell fails.
+The check reads a GDS file and looks for every cell whose name a parameter set of ``bustle/params`` registers, at any depth of the hierarchy. Each such cell is flattened on its own and judged in its own frame, so its placement and the name of the top cell do not matter. The ring that a cell needs (a p-tap ring on ``vss`` or an n-tap ring on ``vdd``) and the rail it is tied to come from the cell's parameter set. Gates that a registered cell placed below it makes on its own are left to that cell's verdict, at every placement. A gate that one cell's GatPoly makes over another's Activ belongs to neither. A registered cell that needs no ring is printed as ``PASS name: no ring needed``. A top cell that is not registered fails if it holds gates that no registered cell owns, and a file with no registered cell fails.
 
 Diffusion is classed by implant and well. A p-tap is Activ under pSD outside NWell, an n-tap is Activ in NWell without pSD, and the area under GatPoly is cut out of both. NMOS rows are Activ outside pSD and NWell, and PMOS rows are Activ under pSD in NWell. The cell's rail pin is a text with the rail's name, among the cell's own shapes, that sits on a shape of a metal's pin purpose. Nets are traced from Activ and GatPoly through Cont, every metal and every via up to TopMetal2.
 
@@ -400,21 +400,21 @@ A registered cell that needs a ring is judged as follows, and the first message 
    * - Message
      - Condition
    * - ``ring missing``
-     - No tap Activ of the cell's type closes around the gates, and none spans them either.
+     - No tap Activ of the cell's type closes around the gates, even with gaps of up to 2 um filled.
    * - ``wrong ring type``
      - The gates sit in a closed ring of the other tap type.
    * - ``ring open``
-     - Tap Activ of the right type spans gates but does not close around them. Pieces are joined only where they share an edge, so bars that touch at a corner leave the ring open, and so does a gap bridged in metal or a GatPoly line across the ring.
+     - Tap Activ of the right type would close around gates if its gaps of up to 2 um were filled. Pieces are joined only where they share an edge, so bars that touch at a corner leave the ring open, and so does a gap bridged in metal or a GatPoly line across the ring.
    * - ``ring not tied``
-     - A side of the ring (bottom, top, left or right band between its outer box and the box of its holes) holds no contact under Metal1, the cell has no rail pin or rail pins on nets it does not join, or the ring's diffusion is not on the net of the rail pin. The dummies are not judged on an untied ring, because their tie may run through it.
+     - The cell has no rail pin or rail pins on nets it does not join, a side of the ring (bottom, top, left or right band between its outer box and the box of its holes) holds no contact under Metal1 that reaches the rail pin through metal and vias alone, or the ring's diffusion is not on the net of the rail pin. The dummies are not judged on an untied ring, because their tie may run through it.
    * - ``device outside ring``
-     - A gate lies beyond the ring where no tap spans it, a PMOS gate lies outside the NWell that holds an n-tap ring, or a gate sits on tap Activ away from every device row.
+     - A gate lies beyond the ring, a gate of the ring's own polarity (PMOS in a p-tap ring, NMOS in an n-tap ring) lies inside it, a PMOS gate lies outside the NWell that holds an n-tap ring, or a gate sits on tap Activ away from every device row.
    * - ``dummy missing``
-     - An end gate of a device row is not on the rail, the diffusion beyond it is not on the rail, or it does not sit at the row's pitch from its neighbour. A gate of the wrong implant at a row's end is not part of the row, so the row has lost its dummy.
+     - An end gate of a device row is not on the rail, the diffusion beyond it is not on the rail, or the column between it and its neighbour is not as wide as the column two fingers in. A gate of the wrong implant at a row's end is not part of the row, so the row has lost its dummy.
    * - ``dummy of the wrong size``
-     - An end gate on the rail has another width or length than the row's fingers.
+     - An end gate on the rail has another width or length than its neighbour.
 
-A device row is one line of gates on an NMOS or PMOS Activ polygon. Its ends are taken along the axis on which the gates' extents are disjoint, so the check gives the same answer in all eight orientations. A polygon that holds two parallel lines of gates, as where two rows share a far diffusion, is judged as two rows, and a polygon whose gates form no lines fails as ``dummy missing``. The row's finger size and pitch are the most common among its inner fingers. A row of dummies alone, as in the ring cells, takes its size from the parameter set. A dummy's inner diffusion is shared with the row's last device, so it is on that device's outer net. In the mirror rows this is the rail and the dummies are fully shorted. In the switch, cascode and reference rows it is ``a`` or ``cr``, so those dummies are off devices between that node and the rail. The check accepts both, and asks the rail only of the dummy's gate and far diffusion. Other messages are ``no devices``, ``empty cell``, ``empty layout``, ``cannot read`` and ``missing file``.
+A device row is one line of gates on an NMOS or PMOS Activ polygon. The row's axis is the direction of the gates' channels, found from the gate edges that lie on the Activ outline, so the check gives the same answer in all eight orientations. A polygon that holds two parallel lines of gates, as where two rows share a far diffusion, is judged as two rows, and a polygon whose gates form no lines fails as ``dummy missing``. A dummy is held to its neighbour, so rows of mixed finger size or with wider drain columns pass when each dummy matches the device beside it. A row of dummies alone, as in the ring cells, takes its size from the parameter set. A dummy's inner diffusion is shared with the row's last device, so it is on that device's outer net. In the mirror rows this is the rail and the dummies are fully shorted. In the switch, cascode and reference rows it is ``a`` or ``cr``, so those dummies are off devices between that node and the rail. The check accepts both, and asks the rail only of the dummy's gate and far diffusion. Other messages are ``no devices``, ``empty cell``, ``empty layout``, ``cannot read`` and ``missing file``.
 
 The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time and states the answer a correct check must give. They hold renamed tops, the cell under a ``chip`` top and nested in a block, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies (also by one 5 nm grid step), dummies of the wrong implant, a dummy tied through Metal3, rings without corner squares, a GatPoly line across the ring, rings butted by a row, untied rings, stray rail texts, an NWell only under the ring, loose devices beside a cell and gates that a chip shape makes over a cell. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs.
 

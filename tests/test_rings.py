@@ -250,6 +250,23 @@ def test_two_rows_in_one_activ_are_two_lines():
         assert sorted(sorted(line) for line in lines) == [sorted(lower), sorted(upper)]
 
 
+def test_gate_axis_from_the_activ_outline():
+    along_x = db.Region(db.Box(0, 0, 3000, 1250))
+    along_y = db.Region(db.Box(0, 0, 1250, 3000))
+    assert rings.gate_axis(db.Box(1000, 0, 1500, 1250), along_x) == 0
+    assert rings.gate_axis(db.Box(0, 1000, 1250, 1500), along_y) == 1
+    assert rings.gate_axis(db.Box(1000, 200, 1500, 900), along_x) is None
+
+
+def test_grid_of_gates_takes_the_channel_axis():
+    # four 1.25 x 0.5 um gates in a row turned by a quarter, at two spacings
+    row = db.Region(db.Box(0, 0, 1250, 5000))
+    boxes = [db.Box(0, 500, 1250, 1000), db.Box(0, 1500, 1250, 2000),
+             db.Box(0, 3000, 1250, 3500), db.Box(0, 4000, 1250, 4500)]
+    axis, lines = rings.row_lines(boxes, row)
+    assert axis == 1 and len(lines) == 1
+
+
 def test_overlapping_gates_form_no_lines():
     assert rings.row_lines([db.Box(0, 0, 500, 1250), db.Box(400, 0, 900, 1250)]) is None
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bustle.params import CELLS, LAYERS
+from bustle.params import CELLS, LAYERS, RULES
 
 # conductors from poly up; each via joins the metals on either side
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
@@ -16,7 +16,11 @@ METALS = STACK[::2]
 LABEL_PURPOSES = (1, 2, 25)
 PIN_PURPOSE = 2
 
+# widest gap in a ring's Activ that still reads as an open ring rather than a missing one (um)
+BRIDGE = 2.0
+
 TAP_NAMES = {"p": "p-tap", "n": "n-tap"}
+DEVICE_NAMES = {"n": "NMOS", "p": "PMOS"}
 OTHER = {"p": "n", "n": "p"}
 
 
@@ -136,6 +140,22 @@ class Cell:
                 nets[net.cluster_id] = net
         return list(nets.values())
 
+    def metal_net(self, pins):
+        """Metal1 joined to the pins through metal and vias alone, without the diffusion below."""
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        layers = {name: extractor.make_layer(self.layout.layer(*LAYERS[name]), name) for name in STACK}
+        for layer in layers.values():
+            extractor.connect(layer)
+        for lower, upper in zip(STACK, STACK[1:]):
+            extractor.connect(layers[lower], layers[upper])
+        extractor.extract_netlist()
+        region = db.Region()
+        for metal, point in pins:
+            net = extractor.probe_net(layers[metal], point)
+            if net is not None:
+                region += extractor.shapes_of_net(net, layers["metal1"], True)
+        return region.merged()
+
     def net_shapes(self, nets, layer):
         region = db.Region()
         for net in nets:
@@ -157,8 +177,13 @@ def closed_rings(tap, gates):
     return found
 
 
-def spans(tap, gates):
-    return not tap.is_empty() and tap.bbox().contains(gates.bbox().p1) and tap.bbox().contains(gates.bbox().p2)
+def bridged(tap, gates, dbu):
+    """Gates that the tap would close around once corner touches are joined and gaps up to BRIDGE wide filled."""
+    reach = round(BRIDGE / 2 / dbu)
+    holes = db.Region()
+    for _, inside in closed_rings(tap.sized(1).sized(reach).sized(-reach), gates):
+        holes += inside
+    return gates.inside(holes)
 
 
 def sides(polygon, holes):
@@ -182,45 +207,53 @@ def ring_problems(cell, kind, rail, pins):
     rings = closed_rings(tap, gates)
 
     if not rings:
-        if spans(tap, gates):
-            return [f"ring open: the {name} Activ spans the devices but does not close around them"
-                    " (a gap, or pieces that touch only at a corner)"], True
+        if not bridged(tap, gates, dbu).is_empty():
+            return [f"ring open: the {name} Activ around the devices does not close"
+                    " (a gap, a gate across it, or pieces that touch only at a corner)"], True
         if closed_rings(cell.taps[OTHER[kind]], gates):
             return [f"wrong ring type: the devices sit in a closed {TAP_NAMES[OTHER[kind]]} ring,"
                     f" the cell needs a {name} ring"], False
         return [f"ring missing: no {name} Activ closes around the devices"], False
 
-    # gates beyond the ring, where the tap around them is open or absent
-    problems = []
+    # gates beyond the ring, where its Activ does not quite close around them
     inside = db.Region()
     for _, holes in rings:
         inside += holes
     outside = gates.not_inside(inside.merged())
-    if not outside.is_empty() and spans(tap, outside):
-        return [f"ring open: the {name} Activ spans {count(outside, 'gate')} but does not close around"
-                f" them, the first at {where(first_box(outside), dbu)}"], True
+    gapped = bridged(tap, outside, dbu)
+    if not gapped.is_empty():
+        return [f"ring open: the {name} Activ does not close around {count(gapped, 'gate')},"
+                f" the first at {where(first_box(gapped), dbu)}"], True
 
-    # tie: every side contacted to metal1, and the ring on the rail pin's net
-    ring = db.Region()
-    for polygon, holes in rings:
-        ring.insert(polygon)
-        contacted = cell.regions["cont"] & db.Region(polygon) & cell.regions["metal1"]
-        for side, band in sides(polygon, holes).items():
-            if (contacted & db.Region(band)).is_empty():
-                return [f"ring not tied: no contact to Metal1 on the {side} side of the {name} ring"], False
+    # tie: every side contacted to metal1 that reaches the rail pin in metal, and the ring on that net
     rail_nets = cell.pin_nets(pins)
     if not rail_nets:
         return [f"ring not tied: the cell has no {rail} pin"], False
     if len(rail_nets) > 1:
         return [f"ring not tied: the cell's {rail} pins lie on {len(rail_nets)} nets that it does not join"], False
+    rail_metal = cell.metal_net(pins)
+    ring = db.Region()
+    for polygon, holes in rings:
+        ring.insert(polygon)
+        contacted = cell.regions["cont"] & db.Region(polygon) & rail_metal
+        for side, band in sides(polygon, holes).items():
+            if (contacted & db.Region(band)).is_empty():
+                return [f"ring not tied: no contact to the {rail} Metal1 on the {side} side of the {name} ring"], False
     if ring.not_interacting(cell.net_shapes(rail_nets, cell.diffusion_layer)).count():
         return [f"ring not tied: the {name} ring is not on the net of the {rail} pin"], False
 
+    problems = []
     if not outside.is_empty():
         problems.append(f"device outside ring: {count(outside, 'gate')} outside the {name} ring,"
                         f" the first at {where(first_box(outside), dbu)}")
 
-    # pmos rows in the ring's own well, and no gate on tap Activ
+    # devices of the other type, pmos rows in the ring's own well, and no gate on tap Activ
+    # a p-tap ring holds nmos rows and an n-tap ring pmos rows, so the cell's own type is the other
+    other = gates & cell.devices[kind]
+    if not other.is_empty():
+        problems.append(f"device outside ring: {count(other, DEVICE_NAMES[kind] + ' gate')} inside a {name} ring,"
+                        f" which holds {DEVICE_NAMES[OTHER[kind]]} rows only,"
+                        f" the first at {where(first_box(other), dbu)}")
     misplaced = db.Region()
     if kind == "n":
         well = cell.regions["nwell"].interacting(ring)
@@ -228,9 +261,11 @@ def ring_problems(cell, kind, rail, pins):
         if not misplaced.is_empty():
             problems.append(f"device outside ring: {count(misplaced, 'PMOS gate')} not in the NWell of the"
                             f" n-tap ring, the first at {where(first_box(misplaced), dbu)}")
+
     # a gate of the wrong implant at a row's end is left to the row, where it is a missing dummy
     on_tap = (gates & (cell.regions["activ"] - cell.devices["n"] - cell.devices["p"])) - misplaced
-    on_tap = on_tap.not_interacting(cell.regions["activ"].interacting(cell.devices["n"] + cell.devices["p"]))
+    near = round((RULES["cont_size"] + 2 * RULES["cont_to_gate"]) / dbu)
+    on_tap = on_tap.not_interacting((cell.devices["n"] + cell.devices["p"]).sized(near))
     if not on_tap.is_empty():
         problems.append(f"device outside ring: {count(on_tap, 'gate')} on tap Activ, in no device row,"
                         f" the first at {where(first_box(on_tap), dbu)}")
@@ -282,14 +317,32 @@ def groups_across(boxes, axis):
     return [members for _, members in groups]
 
 
-def row_lines(boxes):
+def gate_axis(box, row):
+    """Axis along which a gate's channel runs: its other two edges lie on the edge of the row's Activ."""
+    middle = box.center()
+
+    def outside(x, y):
+        return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)).inside(row).is_empty()
+
+    if outside(middle.x, box.bottom - 2) and outside(middle.x, box.top + 2):
+        return 0
+    if outside(box.left - 2, middle.y) and outside(box.right + 2, middle.y):
+        return 1
+    return None
+
+
+def row_lines(boxes, row=None):
     """The axis of a row's gates (0 along x, 1 along y) and their lines, or None when they form no lines.
 
     One Activ polygon may hold several parallel lines of gates, as where two rows share a far diffusion.
-    The axis that needs the fewer lines is taken.
+    The axis is the one along which the gates' channels run, where the row's Activ tells it; otherwise
+    the one that needs the fewer lines.
     """
+    axes = [gate_axis(box, row) for box in boxes] if row is not None else []
+    known = [axis for axis in axes if axis is not None]
+    candidates = [most_common(known)] if known else [0, 1]
     choices = []
-    for axis in (0, 1):
+    for axis in candidates:
         lines = groups_across(boxes, axis)
         if all(disjoint([interval(box, axis) for box in line]) for line in lines):
             choices.append((len(lines), axis, lines))
@@ -315,7 +368,7 @@ def device_lines(cell):
             boxes = [polygon.bbox() for polygon in (cell.gates & db.Region(row)).each()]
             if not boxes:
                 continue
-            lines = row_lines(boxes)
+            lines = row_lines(boxes, db.Region(row))
             if lines is None:
                 found.append((None, boxes, row))
                 continue
@@ -343,15 +396,10 @@ def dummy_problems(cell, rail_poly, rail_diffusion, dummy_size=None):
             continue
 
         fingers = sorted((Finger(box, axis) for box in boxes), key=lambda finger: finger.centre)
-        inner = fingers[1:-1]
-        size = most_common([(finger.width, finger.length) for finger in inner]) or dummy_size
-        steps = [second.centre - first.centre for first, second in zip(fingers, fingers[1:])]
-        pitch = most_common(steps[1:-1])
-        if len(steps) == 2 and steps[0] != steps[1]:
-            problems.append(f"dummy missing in {label}: its end gates sit {um(steps[0], dbu)} and"
-                            f" {um(steps[1], dbu)} um from the middle one, so one is off the pitch")
-            continue
-        if size is None and (fingers[0].width, fingers[0].length) != (fingers[1].width, fingers[1].length):
+        # edge-to-edge gaps across the columns between fingers
+        steps = [second.along()[0] - first.along()[1] for first, second in zip(fingers, fingers[1:])]
+        if len(fingers) == 2 and dummy_size is None and \
+                (fingers[0].width, fingers[0].length) != (fingers[1].width, fingers[1].length):
             first, second = fingers
             problems.append(f"dummy of the wrong size in {label}: its two end gates are"
                             f" {um(first.width, dbu)} x {um(first.length, dbu)} and"
@@ -359,8 +407,13 @@ def dummy_problems(cell, rail_poly, rail_diffusion, dummy_size=None):
             continue
         pieces = diffusion & db.Region(row)
 
-        for end, finger, neighbour, outward in [(end_names(axis)[0], fingers[0], fingers[1], -1),
-                                                 (end_names(axis)[1], fingers[-1], fingers[-2], 1)]:
+        # each dummy is held to its neighbour's size, and to the gap across the neighbour's next outer column
+        ends = [(end_names(axis)[0], fingers[0], fingers[1], steps[0], steps[2] if len(steps) > 2 else None, -1),
+                (end_names(axis)[1], fingers[-1], fingers[-2], steps[-1], steps[-3] if len(steps) > 2 else None, 1)]
+        if len(steps) == 2:
+            ends = [(end, finger, neighbour, step, other, outward)
+                    for (end, finger, neighbour, step, _, outward), other in zip(ends, steps[::-1])]
+        for end, finger, neighbour, step, pitch, outward in ends:
             gate = db.Region(finger.box)
             at = f"the {end} end of {label}"
             if (gate & rail_poly).is_empty():
@@ -377,15 +430,15 @@ def dummy_problems(cell, rail_poly, rail_diffusion, dummy_size=None):
                                 f" {where(finger.box, dbu)} is not on the rail")
                 continue
 
+            size = dummy_size if len(fingers) == 2 else (neighbour.width, neighbour.length)
             if size is not None and (finger.width, finger.length) != size:
                 problems.append(f"dummy of the wrong size at {at}:"
-                                f" {um(finger.width, dbu)} x {um(finger.length, dbu)} um in a row of"
-                                f" {um(size[0], dbu)} x {um(size[1], dbu)} um fingers")
+                                f" {um(finger.width, dbu)} x {um(finger.length, dbu)} um beside a"
+                                f" {um(size[0], dbu)} x {um(size[1], dbu)} um finger")
                 continue
-            step = abs(finger.centre - neighbour.centre)
             if pitch is not None and step != pitch:
-                problems.append(f"dummy missing at {at}: the gate on the rail sits {um(step, dbu)} um from its"
-                                f" neighbour, the row's pitch is {um(pitch, dbu)} um")
+                problems.append(f"dummy missing at {at}: the gate on the rail is {um(step, dbu)} um clear of its"
+                                f" neighbour, where the row's column two fingers in is {um(pitch, dbu)} um")
     return problems
 
 
@@ -414,28 +467,32 @@ def judge(cell, params, owned):
     return problems + dummy_problems(flat, rail_poly, rail_diffusion, dummy_size)
 
 
-def gates_in(layout, cell, selected=None):
-    """Gates under cell in its frame, from the shapes of the selected cells only when given."""
-    regions = {}
-    for name in ("activ", "gatpoly"):
-        iterator = db.RecursiveShapeIterator(layout, cell, layout.layer(*LAYERS[name]))
-        if selected is not None:
-            iterator.unselect_all_cells()
-            iterator.select_cells(list(selected))
-        regions[name] = db.Region(iterator)
-    return (regions["activ"] & regions["gatpoly"]).merged()
+def gates_in(layout, cell):
+    """Every gate under cell, in its frame."""
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["activ"])))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["gatpoly"])))
+    return (activ & poly).merged()
 
 
-def owned_gates(layout, cell, registered):
-    """Gates drawn wholly inside the registered cells below cell."""
-    below = set(cell.called_cells())
-    owners = [other.cell_index() for other in registered if other.cell_index() in below]
-    if not owners:
-        return db.Region()
-    selected = set(owners)
-    for index in owners:
-        selected.update(layout.cell(index).called_cells())
-    return gates_in(layout, cell, selected)
+def owned_gates(layout, cell, registered, own):
+    """Gates that the registered cells placed below cell make on their own, in cell's frame.
+
+    A gate that one cell's GatPoly makes over another's Activ belongs to neither. own caches each
+    registered cell's gates in its own frame.
+    """
+    targets = [other.cell_index() for other in registered if other.cell_index() != cell.cell_index()]
+    owned = db.Region()
+    if not targets:
+        return owned
+    iterator = db.RecursiveInstanceIterator(layout, cell)
+    iterator.targets = targets
+    while not iterator.at_end():
+        child = iterator.inst_cell()
+        if child.cell_index() not in own:
+            own[child.cell_index()] = gates_in(layout, child)
+        owned += own[child.cell_index()].transformed(iterator.trans() * iterator.inst_trans())
+        iterator.next()
+    return owned.merged()
 
 
 def check(path, cells=None):
@@ -456,11 +513,12 @@ def check(path, cells=None):
         return [Verdict(str(path), problems=["empty layout: no cell holds a shape"])]
 
     registered = [cell for cell in layout.each_cell() if cell.name in cells]
+    own = {}
     verdicts = []
     for top in tops:
         if top.name in cells:
             continue
-        gates = gates_in(layout, top) - owned_gates(layout, top, registered)
+        gates = gates_in(layout, top) - owned_gates(layout, top, registered, own)
         if not registered:
             held = count(gates, "MOS gate") if not gates.is_empty() else "shapes"
             verdicts.append(Verdict(top.name, problems=[
@@ -476,7 +534,8 @@ def check(path, cells=None):
         if params.ring is None:
             verdicts.append(Verdict(cell.name))
             continue
-        verdicts.append(Verdict(cell.name, params.ring, judge(cell, params, owned_gates(layout, cell, registered))))
+        owned = owned_gates(layout, cell, registered, own)
+        verdicts.append(Verdict(cell.name, params.ring, judge(cell, params, owned)))
     return verdicts
 
 

@@ -360,14 +360,14 @@ def contact_line(cell, x1, y1, x2, y2, size=160, step=340):
         y = (y1 + y2) // 2
         count = (x2 - x1 - size - 140) // step + 1
         start = (x1 + x2) // 2 - (count - 1) * step // 2
-        boxes = [db.Box(start + index * step - size // 2, y - size // 2, start + index * step + size // 2, y + size // 2)
-                 for index in range(count)]
+        boxes = [db.Box(start + index * step - size // 2, y - size // 2,
+                        start + index * step + size // 2, y + size // 2) for index in range(count)]
     else:
         x = (x1 + x2) // 2
         count = (y2 - y1 - size - 140) // step + 1
         start = (y1 + y2) // 2 - (count - 1) * step // 2
-        boxes = [db.Box(x - size // 2, start + index * step - size // 2, x + size // 2, start + index * step + size // 2)
-                 for index in range(count)]
+        boxes = [db.Box(x - size // 2, start + index * step - size // 2,
+                        x + size // 2, start + index * step + size // 2) for index in range(count)]
     draw(cell, "cont", *boxes)
 
 
@@ -380,3 +380,150 @@ def draw_tap_ring(cell, outer, inner, contacts=True):
         contact_line(cell, outer.left, inner.top, outer.right, outer.top)
         contact_line(cell, outer.left, inner.bottom, inner.left, inner.top)
         contact_line(cell, inner.right, inner.bottom, outer.right, inner.top)
+
+
+# free area right of the reference rows of the nmos mirror, and the notch drawn around it
+NOTCH_LEFT, NOTCH_RIGHT, NOTCH_FLOOR = 0, 21000, 31350
+TOP_RAISE = 1470
+
+
+def draw_row(cell, x, y, gates, columns, rail_top):
+    """An nmos row of gates (L, W) between columns of the given widths, its end gates tied as dummies up to rail_top."""
+    tallest = max(width for _, width in gates)
+    lefts = []
+    edge = x + columns[0]
+    for (length, _), column in zip(gates, columns[1:]):
+        lefts.append(edge)
+        edge += length + column
+
+    # diffusion, split at a width step so that each gate's end cap stays clear of the wider Activ
+    draw(cell, "activ", db.Box(x, y, lefts[0], y + gates[0][1]), db.Box(lefts[-1], y, edge, y + gates[-1][1]))
+    for index, (left, (length, width)) in enumerate(zip(lefts, gates)):
+        draw(cell, "activ", db.Box(left, y, left + length, y + width))
+        if index == 0:
+            continue
+        start = lefts[index - 1] + gates[index - 1][0]
+        middle = (start + left) // 2
+        draw(cell, "activ", db.Box(start, y, middle, y + gates[index - 1][1]), db.Box(middle, y, left, y + width))
+        low = min(gates[index - 1][1], width)
+        contact_line(cell, middle - 80, y, middle + 80, y + low)
+        draw(cell, "metal1", db.Box(middle - 80, y + 20, middle + 80, y + low - 20))
+
+    # inner fingers
+    for left, (length, width) in list(zip(lefts, gates))[1:-1]:
+        draw(cell, "gatpoly", db.Box(left, y - 180, left + length, y + width + 180))
+
+    # dummies, gate and far column tied up to the rail
+    ends = [(lefts[0], gates[0], lefts[0] - 190), (lefts[-1], gates[-1], lefts[-1] + gates[-1][0] + 190)]
+    for left, (length, width), far in ends:
+        centre = left + length // 2
+        pad = max(length, 300)
+        draw(cell, "gatpoly", db.Box(left, y - 180, left + length, y + tallest + 180),
+             db.Box(centre - pad // 2, y + tallest + 180, centre + pad // 2, y + tallest + 480))
+        draw(cell, "cont", db.Box(centre - 80, y + tallest + 250, centre + 80, y + tallest + 410))
+        contact_line(cell, far - 80, y, far + 80, y + width)
+        draw(cell, "metal1", db.Box(far - 80, y + 20, far + 80, y + tallest + 300),
+             db.Box(min(far, centre) - 150, y + tallest + 200, max(far, centre) + 150, rail_top))
+
+
+def add_row(layout, gates, columns):
+    """Draw an extra nmos row of gates (L, W) and column widths in the free area right of the reference rows."""
+    cell = top_cell(layout)
+    frame = ring_frame(cell)
+    area = db.Box(1500, 31500, 20000, frame.inner.top)
+    for name in ("activ", "gatpoly", "cont", "metal1"):
+        if not (region(cell, name) & db.Region(area)).is_empty():
+            raise ValueError(f"{name} lies in the free area right of the reference rows")
+    draw_row(cell, 2000, 31800, gates, columns, frame.inner.top + 10)
+
+
+def notch_ring(layout):
+    """Step the ring down around the empty area right of the reference rows; returns the cell."""
+    cell = top_cell(layout)
+    frame = ring_frame(cell)
+    outer, inner = frame.outer, frame.inner
+    width = inner.bottom - outer.bottom
+    notch = db.Box(NOTCH_LEFT, NOTCH_FLOOR, NOTCH_RIGHT, outer.top)
+    if not (region(cell, "metal1") & db.Region(notch) - db.Region(frame.side("top"))).is_empty():
+        raise ValueError("Metal1 lies in the notch")
+
+    # top side cleared between the walls
+    gap = db.Box(NOTCH_LEFT + width, inner.top, NOTCH_RIGHT - width, outer.top)
+    remove_shapes(cell, "cont", region(cell, "cont") & db.Region(gap))
+    for name in ("activ", "metal1"):
+        cut(cell, name, gap)
+    cut(cell, "psd", gap.enlarged(db.Vector(-50, 100)))
+
+    # walls and floor of the notch
+    walls = [db.Box(NOTCH_LEFT, NOTCH_FLOOR, NOTCH_LEFT + width, outer.top),
+             db.Box(NOTCH_RIGHT - width, NOTCH_FLOOR, NOTCH_RIGHT, outer.top),
+             db.Box(NOTCH_LEFT, NOTCH_FLOOR, NOTCH_RIGHT, NOTCH_FLOOR + width)]
+    for wall in walls:
+        draw(cell, "activ", wall)
+        draw(cell, "metal1", wall)
+        draw(cell, "psd", wall.enlarged(db.Vector(50, 50)))
+    contact_line(cell, NOTCH_LEFT, NOTCH_FLOOR + width, NOTCH_LEFT + width, inner.top)
+    contact_line(cell, NOTCH_RIGHT - width, NOTCH_FLOOR + width, NOTCH_RIGHT, inner.top)
+    contact_line(cell, NOTCH_LEFT, NOTCH_FLOOR, NOTCH_RIGHT, NOTCH_FLOOR + width)
+    return cell
+
+
+def two_row_ring_cell(layout):
+    """Add a second dummy pair mirrored above the first in the p-tap ring cell; returns the cell."""
+    cell = top_cell(layout)
+    frame = ring_frame(cell)
+    outer, inner = frame.outer, frame.inner
+
+    # top side raised to make room
+    top_side = db.Box(outer.left - 100, inner.top, outer.right + 100, outer.top + 100)
+    if move_inside(cell, top_side, db.Vector(0, TOP_RAISE)) == 0:
+        raise ValueError("nothing of the top side moved")
+    for column in (frame.column("left"), frame.column("right")):
+        filler = db.Box(column.left, inner.top - 10, column.right, inner.top + TOP_RAISE + 10)
+        draw(cell, "activ", filler)
+        draw(cell, "metal1", filler)
+        contact_line(cell, column.left, inner.top + 100, column.right, inner.top + TOP_RAISE - 100)
+    cell.shapes(layer(layout, "psd")).clear()
+    draw(cell, "psd", db.Region(tap_ring(cell)).sized(50))
+
+    # second pair mirrored about y 1300, so its gate ties sit at the top
+    pair = db.Box(inner.left, inner.bottom, inner.right, 1200)
+    mirror = db.Trans(db.Trans.M0, db.Vector(0, 2600))
+    for shapes, shape in inside(cell, pair):
+        shapes.insert(shape).transform(mirror)
+
+    # far columns joined, kept 0.07 um from the gate poly
+    draw(cell, "activ", db.Box(0, 1000, 270, 1600), db.Box(1790, 1000, 2060, 1600))
+    return cell
+
+
+def butt_row(cell):
+    """Run the left far diffusion of the second mirror row out to the ring's left side."""
+    frame = ring_frame(cell)
+    row = device_rows(cell)[1]
+    strip = db.Box(frame.inner.left, row.box.bottom, row.box.left, row.box.top)
+    for name in ("gatpoly", "cont", "activ"):
+        if not (region(cell, name) & db.Region(strip.enlarged(db.Vector(-10, -10)))).is_empty():
+            raise ValueError(f"{name} lies in the strip")
+    draw(cell, "activ", strip)
+
+
+def poly_stub(cell):
+    """A GatPoly stub 55 nm onto the inner edge of the ring's bottom side, clear of its contacts."""
+    frame = ring_frame(cell)
+    stub = db.Box(-23000, frame.inner.bottom - 55, -22870, frame.inner.bottom + 205)
+    near = db.Region(stub.enlarged(db.Vector(180, 110)))
+    for name in ("gatpoly", "cont"):
+        if not (region(cell, name) & near).is_empty():
+            raise ValueError(f"{name} lies near the stub")
+    draw(cell, "gatpoly", stub)
+
+
+def gap_left_side(layout, microns):
+    """Cut a gap of the given length out of the ring's left side, at its middle."""
+    cell = top_cell(layout)
+    side = ring_frame(cell).side("left")
+    grid = units(layout, params.GRID)
+    middle = side.center().y // grid * grid
+    half = units(layout, microns / 2)
+    trim_ring(cell, db.Box(side.left, middle - half, side.right, middle + half))

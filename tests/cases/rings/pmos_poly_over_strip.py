@@ -11,7 +11,8 @@ ANSWER = "device outside ring"
 def make(layout):
     cell = top_cell(layout)
     frame = ring_frame(cell)
-    strips = sorted((db.Region(tap_ring(cell)) & db.Region(frame.inner)).each(), key=lambda polygon: polygon.bbox().bottom)
+    strips = sorted((db.Region(tap_ring(cell)) & db.Region(frame.inner)).each(),
+                    key=lambda polygon: polygon.bbox().bottom)
     strip = strips[0].bbox()
     overhang = units(layout, RULES["poly_over_activ"])
     line = db.Box(-23000, strip.bottom - overhang, -22870, strip.top + overhang)
