@@ -293,14 +293,9 @@ def left_dummy_implant(row):
 
 def cut_rail_link(cell):
     """Erase the one Metal1 bar from the rail track into the ring's right side; returns the ring's frame."""
-    frame = ring_frame(cell)
-    side = frame.side("right")
-    shapes = cell.shapes(layer(cell.layout(), "metal1"))
-    links = [shape for shape in shapes.each() if shape.bbox().overlaps(side) and shape.bbox().overlaps(frame.inner)]
-    if len(links) != 1:
-        raise ValueError(f"expected one Metal1 link into the ring's right side, found {len(links)}")
-    shapes.erase(links[0])
-    return frame
+    shapes, link = rail_link(cell)
+    shapes.erase(link)
+    return ring_frame(cell)
 
 
 def shift_dummy(layout, microns):
@@ -527,3 +522,40 @@ def gap_left_side(layout, microns):
     middle = side.center().y // grid * grid
     half = units(layout, microns / 2)
     trim_ring(cell, db.Box(side.left, middle - half, side.right, middle + half))
+
+
+def rail_pin(cell):
+    """The vss text and the pin box under it on the Metal2 pin purpose of cell, with their shapes."""
+    pins = cell.shapes(layer(cell.layout(), "metal2_pin"))
+    texts = [shape for shape in pins.each() if shape.is_text() and shape.text_string == "vss"]
+    if len(texts) != 1:
+        raise ValueError(f"expected one vss text, found {len(texts)}")
+    point = texts[0].text_pos
+    boxes = [shape for shape in pins.each() if not shape.is_text() and shape.bbox().contains(point)]
+    if len(boxes) != 1:
+        raise ValueError("expected one pin box under the vss text")
+    return pins, texts[0], boxes[0]
+
+
+def rail_link(cell):
+    """The one Metal1 bar from the rail track into the ring's right side, with the shapes it is in."""
+    frame = ring_frame(cell)
+    side = frame.side("right")
+    shapes = cell.shapes(layer(cell.layout(), "metal1"))
+    links = [shape for shape in shapes.each() if shape.bbox().overlaps(side) and shape.bbox().overlaps(frame.inner)]
+    if len(links) != 1:
+        raise ValueError(f"expected one Metal1 link into the ring's right side, found {len(links)}")
+    return shapes, links[0]
+
+
+def pair_cell(cell):
+    """Move the dummy pair of a p-tap ring cell into a device cell of its own, placed back in place."""
+    found = inside(cell, db.Box(0, -180, 2060, 1180))
+    if not found:
+        raise ValueError("nothing of the dummy pair found")
+    pair = cell.layout().create_cell("nmos_pair")
+    for shapes, shape in found:
+        pair.shapes(shape.layer).insert(shape)
+        shapes.erase(shape)
+    cell.insert(db.CellInstArray(pair.cell_index(), db.Trans()))
+    return pair

@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from bustle.params import RING_P, TRIM_MIRROR_N
-from edit import add_built, inside, ring_frame, top_cell
+from edit import add_built, pair_cell, ring_frame, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "device outside ring"
@@ -12,16 +12,7 @@ def make(layout):
     mirror = top_cell(layout)
     frame = ring_frame(mirror)
     block = add_built(layout, RING_P)
-    found = inside(block, db.Box(0, -180, 2060, 1180))
-    if not found:
-        raise ValueError("nothing of the dummy pair found")
-
-    # the pair as a device cell in the frame of the ring cell
-    pair = layout.create_cell("nmos_pair")
-    for shapes, shape in found:
-        pair.shapes(shape.layer).insert(shape)
-        shapes.erase(shape)
-    block.insert(db.CellInstArray(pair.cell_index(), db.Trans()))
+    pair = pair_cell(block)
 
     held = block.bbox()
     below = db.Vector(-held.left, frame.outer.bottom - 3000 - held.top)

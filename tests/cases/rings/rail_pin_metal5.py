@@ -2,31 +2,24 @@
 import klayout.db as db
 
 from bustle.params import TRIM_MIRROR_N
-from edit import draw, region, top_cell
+from edit import draw, rail_pin, region, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "PASS"
 
-METAL2_PIN = (10, 2)
 METAL5_PIN = (67, 2)
 
 
 def make(layout):
     cell = top_cell(layout)
-    pins = cell.shapes(layout.layer(*METAL2_PIN))
-    texts = [shape for shape in pins.each() if shape.is_text() and shape.text_string == "vss"]
-    if len(texts) != 1:
-        raise ValueError(f"expected one vss text, found {len(texts)}")
-    point = texts[0].text_pos
-    boxes = [shape for shape in pins.each() if not shape.is_text() and shape.bbox().contains(point)]
-    if len(boxes) != 1:
-        raise ValueError("expected one pin box under the vss text")
-    pad = boxes[0].bbox()
+    pins, text, box = rail_pin(cell)
+    point = text.text_pos
+    pad = box.bbox()
     for name in ("metal3", "metal4", "metal5"):
         if not (region(cell, name) & db.Region(pad.enlarged(db.Vector(500, 500)))).is_empty():
             raise ValueError(f"{name} lies at the pin")
-    pins.erase(texts[0])
-    pins.erase(boxes[0])
+    pins.erase(text)
+    pins.erase(box)
 
     # via stack from the track to the new pad
     for name in ("via2", "metal3", "via3", "metal4", "via4"):

@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from bustle.params import TRIM_MIRROR_N
-from edit import draw, layer, region, ring_frame, top_cell
+from edit import draw, layer, rail_link, region, ring_frame, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "PASS"
@@ -22,11 +22,8 @@ def make(layout):
     cell = top_cell(layout)
     frame = ring_frame(cell)
     side = frame.side("right")
-    shapes = cell.shapes(layer(layout, "metal1"))
-    links = [shape for shape in shapes.each() if shape.bbox().overlaps(side) and shape.bbox().overlaps(frame.inner)]
-    if len(links) != 1:
-        raise ValueError(f"expected one Metal1 link into the ring's right side, found {len(links)}")
-    shapes.erase(links[0])
+    shapes, link = rail_link(cell)
+    shapes.erase(link)
 
     track = [shape.bbox() for shape in cell.shapes(layer(layout, "metal2")).each()
              if shape.bbox().left > 27000 and shape.bbox().height() > 5000]
