@@ -3,8 +3,7 @@ import klayout.db as db
 
 from bustle.layout.draw import LINE, VIA_PAD
 from bustle.params import TRIM_MIRROR_N
-from edit import cut, device_rows, draw, region, tie_contact, top_cell, units
-from edit import text
+from edit import cut, device_rows, draw, region, text, tie_contact, top_cell, units
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "dummy missing"

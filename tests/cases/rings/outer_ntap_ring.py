@@ -2,8 +2,7 @@
 import klayout.db as db
 
 from bustle.params import TRIM_MIRROR_N
-from edit import draw, ring_frame, top_cell
-from edit import box_ring, draw_tap_ring, enlarged
+from edit import box_ring, draw, draw_tap_ring, enlarged, ring_frame, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "PASS"

@@ -2,8 +2,7 @@
 import klayout.db as db
 
 from bustle.params import TRIM_MIRROR_P
-from edit import draw, region, remove_shapes, tap_ring, top_cell
-from edit import draw_tap_ring as draw_ring, enlarged
+from edit import draw, draw_tap_ring as draw_ring, enlarged, region, remove_shapes, tap_ring, top_cell
 
 SOURCE = TRIM_MIRROR_P
 ANSWER = "wrong ring type"

@@ -1,9 +1,6 @@
 # second p-tap ring drawn around the nmos mirror's ring, contacted to a Metal1 loop of its own that reaches no pin
-import klayout.db as db
-
 from bustle.params import TRIM_MIRROR_N
-from edit import draw, ring_frame, top_cell
-from edit import box_ring, draw_tap_ring, enlarged
+from edit import box_ring, draw, draw_tap_ring, enlarged, ring_frame, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "ring not tied"
