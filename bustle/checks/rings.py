@@ -247,13 +247,14 @@ def ring_problems(cell, kind, rail, pins):
         problems.append(f"device outside ring: {count(outside, 'gate')} outside the {name} ring,"
                         f" the first at {where(first_box(outside), dbu)}")
 
-    # devices of the other type, pmos rows in the ring's own well, and no gate on tap Activ
-    # a p-tap ring holds nmos rows and an n-tap ring pmos rows, so the cell's own type is the other
+    # a p-tap ring holds nmos rows and an n-tap ring pmos rows, so the ring's own polarity is refused
     other = gates & cell.devices[kind]
     if not other.is_empty():
         problems.append(f"device outside ring: {count(other, DEVICE_NAMES[kind] + ' gate')} inside a {name} ring,"
                         f" which holds {DEVICE_NAMES[OTHER[kind]]} rows only,"
                         f" the first at {where(first_box(other), dbu)}")
+
+    # pmos rows in the n-tap ring's own well
     misplaced = db.Region()
     if kind == "n":
         well = cell.regions["nwell"].interacting(ring)

@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from bustle.params import TRIM_MIRROR_N
-from edit import device_rows, dummy_poly, inside, top_cell, units
+from edit import device_rows, inside, left_dummy_zone, top_cell
 
 SOURCE = TRIM_MIRROR_N
 ANSWER = "PASS"
@@ -11,11 +11,8 @@ ANSWER = "PASS"
 def make(layout):
     cell = top_cell(layout)
     row = device_rows(cell)[0]
-    box, gate = row.box, row.end("left")
-    margin = units(layout, 0.1)
-    poly = dummy_poly(cell, gate).bbox()
-    zone = db.Box(box.left - margin, poly.bottom, gate.right + margin // 2, poly.top)
-    found = inside(cell, zone)
+    gate = row.end("left")
+    found = inside(cell, left_dummy_zone(cell, row))
     if not found:
         raise ValueError("nothing of the dummy found")
 
