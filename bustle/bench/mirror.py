@@ -5,25 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from bustle.bench.tables import TableError, finite, read_sweep
 from bustle.params import lookup
 
 BAND = 0.01
 SPAN = 0.05
 SPAN_POINTS = 5
-
-
-class TableError(ValueError):
-    pass
-
-
-def finite(text, number, line):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise TableError(f"line {number}: cannot read {line!r}") from error
-    if not math.isfinite(value):
-        raise TableError(f"line {number}: {line!r} is not a finite number")
-    return value
 
 
 def read_table(text):
@@ -57,27 +44,6 @@ def read_table(text):
     if vdd <= 0:
         raise TableError(f"supply {vdd} is not positive")
     return iref, vdd, cell, currents
-
-
-def read_sweep(text, column):
-    """Parse a wrdata sweep: a header naming the sweep and the current column, then 'volts amps' rows."""
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise TableError("sweep is empty")
-    number, header = lines[0]
-    if header.split() != ["v-sweep", column]:
-        raise TableError(f"line {number}: header {header!r} is not 'v-sweep {column}'")
-    points = {}
-    for number, line in lines[1:]:
-        words = line.split()
-        if len(words) != 2:
-            raise TableError(f"line {number}: cannot read {line!r}")
-        volts, amps = (finite(word, number, line) for word in words)
-        if volts in points:
-            raise TableError(f"line {number}: {volts} V given twice")
-        points[volts] = amps
-    voltages = np.array(sorted(points))
-    return voltages, np.array([points[volts] for volts in voltages])
 
 
 def figures(iref, params, currents):

@@ -6,11 +6,12 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from bustle.params import LAYERS, GuardRing, TrimMirror, lookup  # noqa: E402
-from bustle.layout import ring, trimmirror  # noqa: E402
+from bustle.params import LAYERS, CascodeStack, DiffPair, GuardRing, TrimMirror, lookup  # noqa: E402
+from bustle.layout import ring, stack, trimmirror  # noqa: E402
 from bustle.layout.draw import new_layout  # noqa: E402
 
-DRAWERS = {TrimMirror: trimmirror.draw, GuardRing: ring.draw}
+DRAWERS = {TrimMirror: trimmirror.draw, GuardRing: ring.draw, DiffPair: stack.draw_pair,
+           CascodeStack: stack.draw_cascode}
 PIN_LAYERS = {LAYERS["metal1_pin"], LAYERS["metal2_pin"]}
 
 

@@ -163,6 +163,61 @@ class TrimMirror:
         return ["iref", "gate", "out", *self.trim_ports, "vdd", "vss"]
 
 
+@dataclass(frozen=True)
+class DiffPair:
+    polarity: str = "n"
+    finger_w: float = 2.0
+    l: float = 1.0
+    fingers: int = 4
+    tail_fingers: int = 4
+    ring_width: float = 0.5
+
+    @property
+    def name(self):
+        return (f"pair_{self.polarity}_w{number(self.finger_w)}_l{number(self.l)}_f{self.fingers}"
+                f"_t{self.tail_fingers}_g{number(self.ring_width)}")
+
+    @property
+    def ring(self):
+        return "p" if self.polarity == "n" else "n"
+
+    @property
+    def rail(self):
+        return "vss" if self.polarity == "n" else "vdd"
+
+    @property
+    def ports(self):
+        return ["inp", "inn", "drain_p", "drain_n", "bias", self.rail]
+
+
+@dataclass(frozen=True)
+class CascodeStack:
+    polarity: str = "n"
+    lower_w: float = 1.25
+    lower_l: float = 0.5
+    upper_w: float = 2.0
+    upper_l: float = 0.5
+    fingers: int = 4
+    ring_width: float = 0.5
+
+    @property
+    def name(self):
+        return (f"cascode_{self.polarity}_w{number(self.lower_w)}_l{number(self.lower_l)}"
+                f"_u{number(self.upper_w)}x{number(self.upper_l)}_f{self.fingers}_g{number(self.ring_width)}")
+
+    @property
+    def ring(self):
+        return "p" if self.polarity == "n" else "n"
+
+    @property
+    def rail(self):
+        return "vss" if self.polarity == "n" else "vdd"
+
+    @property
+    def ports(self):
+        return ["gate", "cascode_gate", "mid", "out", self.rail]
+
+
 # signed-off cells
 CELLS = {}
 
@@ -179,6 +234,10 @@ TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=4.0, ca
                                     amplifier_w=4.0, amplifier_fingers=8, load_l=46.0, ring_width=1.0))
 RING_P = register(GuardRing(ring="p"))
 RING_N = register(GuardRing(ring="n", width=1.0))
+PAIR_N = register(DiffPair(polarity="n"))
+PAIR_P = register(DiffPair(polarity="p", l=0.5, ring_width=1.0))
+CASCODE_N = register(CascodeStack(polarity="n"))
+CASCODE_P = register(CascodeStack(polarity="p", lower_w=2.5, upper_w=4.0, ring_width=1.0))
 
 
 def lookup(name):

@@ -135,3 +135,48 @@ def pair_nets(params, kind, label):
 def loads(params):
     """Load resistors of the two amplifiers: (name, net at the amplifier, net at the far rail)."""
     return [("loadref", "gr", params.far_rail), ("loadout", "go", params.far_rail)]
+
+
+def pair_rows(params):
+    """Tail row below, then the pair's row in ABBA order around their shared tail columns."""
+    if params.fingers % 4:
+        raise ValueError(f"{params.fingers} fingers a side cannot be placed as a common centroid of two-finger devices")
+    if params.tail_fingers % 2:
+        raise ValueError(f"the tail's {params.tail_fingers} fingers are not whole two-finger devices")
+    side = params.fingers // 2
+    return [
+        Row("tail", "tail", ("tail",) * (params.tail_fingers // 2), params.rail),
+        Row("pair", "pair", tuple(common_centroid({"a": side, "b": side})), "tail"),
+    ]
+
+
+def pair_label_nets(kind, label):
+    """Middle column and gate net of a pair cell's two-finger device."""
+    return {
+        ("tail", "tail"): ("tail", "bias"),
+        ("pair", "a"): ("drain_p", "inp"),
+        ("pair", "b"): ("drain_n", "inn"),
+    }[(kind, label)]
+
+
+def cascode_rows(params):
+    """Lower device's row below, the cascode's row above; both have the same finger count."""
+    if params.fingers % 2:
+        raise ValueError(f"{params.fingers} fingers are not whole two-finger devices")
+    pairs = params.fingers // 2
+    return [
+        Row("lower", "lower", ("lower",) * pairs, params.rail),
+        Row("upper", "upper", ("upper",) * pairs, "mid"),
+    ]
+
+
+def cascode_label_nets(kind, label):
+    return {"lower": ("mid", "gate"), "upper": ("out", "cascode_gate")}[kind]
+
+
+def pair_size(params, kind):
+    return params.finger_w, params.l
+
+
+def cascode_size(params, kind):
+    return {"lower": (params.lower_w, params.lower_l), "upper": (params.upper_w, params.upper_l)}[kind]

@@ -3,7 +3,9 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-from bustle.params import GuardRing, TrimMirror, lookup
+from bustle.params import CascodeStack, DiffPair, GuardRing, TrimMirror, lookup
+from bustle.schematic.cascode import cascode_stack
+from bustle.schematic.pair import diff_pair
 from bustle.schematic.ring import guard_ring
 from bustle.schematic.trimmirror import trim_mirror
 
@@ -13,6 +15,10 @@ def generator(params):
         return trim_mirror(params)
     if isinstance(params, GuardRing):
         return guard_ring(params)
+    if isinstance(params, DiffPair):
+        return diff_pair(params)
+    if isinstance(params, CascodeStack):
+        return cascode_stack(params)
     raise TypeError(f"no schematic generator for {type(params).__name__}")
 
 

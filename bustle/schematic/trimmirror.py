@@ -2,7 +2,7 @@ import hdl21 as h
 
 from bustle.params import TrimMirror
 from bustle.params.placement import loads, pair_nets, rows, size
-from bustle.schematic.devices import mos, rhigh
+from bustle.schematic.devices import add_rows, rhigh
 
 INNER = ["ar", "cr", "gr", "go", "a", "fixed"]
 
@@ -23,16 +23,8 @@ def trim_mirror(params: TrimMirror) -> h.Module:
     rail = nets[params.rail]
 
     # device rows, two fingers a pair and a shorted or off dummy at each end
-    for row in rows(params):
-        width, length = size(params, row.kind)
-        pair = mos(params.polarity, width, length, 2)
-        dummy = mos(params.polarity, width, length, 1)
-        outer = nets[row.outer]
-        module.add(dummy(d=outer, g=rail, s=rail, b=rail), name=f"{row.name}_dummy_left")
-        for index, label in enumerate(row.labels):
-            inner, gate = pair_nets(params, row.kind, label)
-            module.add(pair(d=nets[inner], g=nets[gate], s=outer, b=rail), name=f"{row.name}_{index}")
-        module.add(dummy(d=outer, g=rail, s=rail, b=rail), name=f"{row.name}_dummy_right")
+    add_rows(module, params.polarity, rows(params), nets, lambda kind: size(params, kind),
+             lambda kind, label: pair_nets(params, kind, label), rail)
 
     # amplifier loads
     load = rhigh(params.load_w, params.load_l)

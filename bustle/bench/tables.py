@@ -1,0 +1,38 @@
+import math
+
+import numpy as np
+
+
+class TableError(ValueError):
+    pass
+
+
+def finite(text, number, line):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise TableError(f"line {number}: cannot read {line!r}") from error
+    if not math.isfinite(value):
+        raise TableError(f"line {number}: {line!r} is not a finite number")
+    return value
+
+
+def read_sweep(text, column):
+    """Parse a wrdata sweep: a header naming the sweep and the current column, then 'volts amps' rows."""
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise TableError("sweep is empty")
+    number, header = lines[0]
+    if header.split() != ["v-sweep", column]:
+        raise TableError(f"line {number}: header {header!r} is not 'v-sweep {column}'")
+    points = {}
+    for number, line in lines[1:]:
+        words = line.split()
+        if len(words) != 2:
+            raise TableError(f"line {number}: cannot read {line!r}")
+        volts, amps = (finite(word, number, line) for word in words)
+        if volts in points:
+            raise TableError(f"line {number}: {volts} V given twice")
+        points[volts] = amps
+    voltages = np.array(sorted(points))
+    return voltages, np.array([points[volts] for volts in voltages])
