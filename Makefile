@@ -31,8 +31,11 @@ layouts: $(LAYOUTS)
 build/netlist/%.spice: bustle/params/*.py bustle/schematic/*.py .venv/done
 	$(PYTHON) -m bustle.schematic $*
 
+# the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder,
+# so each KLayout run gets its own to keep parallel builds (the fault copies) from racing
 build/gds/%.gds: bustle/params/*.py bustle/layout/*.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r bustle/layout/run.py -rd cell=$*
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT) -zz -r bustle/layout/run.py -rd cell=$*; status=$$?; rm -rf $$scratch; exit $$status
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

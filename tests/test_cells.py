@@ -7,8 +7,10 @@ import pytest
 
 from dataclasses import fields, replace
 
-from bustle.params import CELLS, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P, TrimMirror, lookup, register
-from bustle.params.placement import common_centroid, point_symmetric, rows, split_rows, unit_pairs
+from bustle.params import (CASCODE_N, CELLS, PAIR_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P, CascodeStack, DiffPair,
+                           TrimMirror, lookup, register)
+from bustle.params.placement import (cascode_rows, common_centroid, pair_rows, point_symmetric, rows, split_rows,
+                                     unit_pairs)
 
 ROOT = Path(__file__).resolve().parents[1]
 MIRRORS = [params for params in CELLS.values() if isinstance(params, TrimMirror)]
@@ -35,11 +37,12 @@ def test_register_refuses_a_name_it_holds():
         register(TRIM_MIRROR_N)
 
 
-@pytest.mark.parametrize("field", [field.name for field in fields(TrimMirror)])
-def test_every_mirror_parameter_is_in_the_name(field):
-    value = getattr(TRIM_MIRROR_N, field)
+@pytest.mark.parametrize("params, field", [(params, field.name) for params in (TRIM_MIRROR_N, PAIR_N, CASCODE_N)
+                                           for field in fields(params)])
+def test_every_parameter_is_in_the_name(params, field):
+    value = getattr(params, field)
     other = "p" if isinstance(value, str) else value * 2
-    assert replace(TRIM_MIRROR_N, **{field: other}).name != TRIM_MIRROR_N.name
+    assert replace(params, **{field: other}).name != params.name
 
 
 def test_every_registered_cell_declares_its_ring():
@@ -106,3 +109,62 @@ def test_ring_cell_schematic_has_one_net():
 def test_primitives_configuration_lists_every_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(CELLS)
+
+
+def netlist_devices(params):
+    """(terminals, model, w, ng) of every device in a cell's schematic netlist."""
+    netlist = ROOT / "build" / "netlist" / f"{params.name}.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is absent, run make build first")
+    found = re.findall(r"\n\+ (\S+ \S+ \S+ \S+) \n\+ (sg13_lv_[np]mos)\n\+ w='([0-9.]+)u' l='[0-9.]+u' ng='(\d)'",
+                       netlist.read_text())
+    return [(tuple(terminals.split()), model, float(width), int(fingers)) for terminals, model, width, fingers in found]
+
+
+@pytest.mark.parametrize("fingers, order", [(4, ("a", "b", "b", "a")), (8, ("a", "b", "a", "b", "b", "a", "b", "a"))])
+def test_pair_row_is_interdigitated_about_its_centre(fingers, order):
+    tail, pair = pair_rows(DiffPair(fingers=fingers))
+    assert pair.labels == order
+    assert pair.outer == "tail" and tail.outer == "vss"
+    assert centroid([pair.labels], "a") == centroid([pair.labels], "b") == (0, 0)
+
+
+@pytest.mark.parametrize("fingers, tail", [(2, 4), (6, 4), (4, 3)])
+def test_pair_finger_counts_that_cannot_be_placed_fail(fingers, tail):
+    with pytest.raises(ValueError):
+        pair_rows(DiffPair(fingers=fingers, tail_fingers=tail))
+
+
+def test_cascode_odd_fingers_fail():
+    with pytest.raises(ValueError):
+        cascode_rows(CascodeStack(fingers=3))
+
+
+@pytest.mark.parametrize("params", [params for params in CELLS.values() if isinstance(params, DiffPair)],
+                         ids=lambda params: params.name)
+def test_pair_schematic_devices(params):
+    devices = netlist_devices(params)
+    rail = params.rail
+    model = f"sg13_lv_{params.polarity}mos"
+    width = params.finger_w
+    sides = Counter((terminals[:3], fingers) for terminals, name, _, fingers in devices if name == model)
+    assert sides[(("drain_p", "inp", "tail"), 2)] == params.fingers // 2
+    assert sides[(("drain_n", "inn", "tail"), 2)] == params.fingers // 2
+    assert sides[(("tail", "bias", rail), 2)] == params.tail_fingers // 2
+    assert sides[(("tail", rail, rail), 1)] == 2
+    assert sides[((rail, rail, rail), 1)] == 2
+    assert len(devices) == params.fingers + params.tail_fingers // 2 + 4
+    assert all(terminals[3] == rail for terminals, *_ in devices)
+    assert all(w == pytest.approx(width * fingers) for _, _, w, fingers in devices)
+
+
+@pytest.mark.parametrize("params", [params for params in CELLS.values() if isinstance(params, CascodeStack)],
+                         ids=lambda params: params.name)
+def test_cascode_schematic_devices(params):
+    devices = netlist_devices(params)
+    rail = params.rail
+    stack = Counter((terminals[:3], w) for terminals, _, w, fingers in devices if fingers == 2)
+    assert stack == {(("mid", "gate", rail), 2 * params.lower_w): params.fingers // 2,
+                     (("out", "cascode_gate", "mid"), 2 * params.upper_w): params.fingers // 2}
+    dummies = Counter(terminals[:3] for terminals, _, _, fingers in devices if fingers == 1)
+    assert dummies == {(rail, rail, rail): 2, ("mid", rail, rail): 2}

@@ -10,7 +10,7 @@ import pytest
 
 from bustle.checks import rings
 from bustle.checks.rings import check
-from bustle.params import CELLS, RING_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P
+from bustle.params import CASCODE_N, CASCODE_P, CELLS, PAIR_N, PAIR_P, TRIM_MIRROR_N, TRIM_MIRROR_P
 from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,8 +76,7 @@ def run_check(*paths):
 
 # good cells
 
-@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P, RING_P, RING_N],
-                         ids=lambda params: params.name)
+@pytest.mark.parametrize("params", CELLS.values(), ids=lambda params: params.name)
 def test_good_cell_passes(params):
     verdicts = check(built(params))
     assert [(verdict.name, verdict.ring, verdict.problems) for verdict in verdicts] == [
@@ -103,7 +102,8 @@ def test_unregistered_top_fails(tmp_path):
 
 # ring faults
 
-@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P], ids=lambda params: params.name)
+@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P, PAIR_N, PAIR_P, CASCODE_N, CASCODE_P],
+                         ids=lambda params: params.name)
 def test_ring_removed(tmp_path, params):
     layout, top = load(params)
     remove_ring(layout, top)
@@ -172,6 +172,20 @@ def test_dummy_removed(tmp_path, ends):
     assert "row 2" not in text
 
 
+@pytest.mark.parametrize("params", [PAIR_N, PAIR_P, CASCODE_N, CASCODE_P], ids=lambda params: params.name)
+@pytest.mark.parametrize("row, end", [(0, "left"), (1, "right")])
+def test_two_row_cell_dummy_removed(tmp_path, params, row, end):
+    layout, top = load(params)
+    rows, gates = device_rows(layout, top)
+    row_gates = sorted((gates & db.Region(rows[row])).each(), key=lambda polygon: polygon.bbox().left)
+    dummy = row_gates[0] if end == "left" else row_gates[-1]
+    remove_shapes(layout, top, GATPOLY, region(layout, top, GATPOLY).interacting(db.Region(dummy)))
+    text = reasons(save(layout, tmp_path))
+    assert "dummy missing" in text
+    assert f"{end} end of row {row + 1}" in text
+    assert f"row {2 - row}" not in text
+
+
 # unreadable input
 
 def test_empty_layout(tmp_path):
@@ -219,9 +233,9 @@ def test_command_line(tmp_path):
 
 
 def test_command_line_all_good():
-    result = run_check(*(built(params) for params in [TRIM_MIRROR_N, TRIM_MIRROR_P, RING_P, RING_N]))
+    result = run_check(*(built(params) for params in CELLS.values()))
     assert result.returncode == 0
-    assert [line.split()[0] for line in result.stdout.splitlines()] == ["PASS"] * 4
+    assert [line.split()[0] for line in result.stdout.splitlines()] == ["PASS"] * len(CELLS)
 
 
 def test_command_line_without_files():
