@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-Every figure on this page comes from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the netlists that it extracts from the layouts with wire resistance and capacitance (``parasitics = "rc"``), unless a line names another run. The tables of each run are left in ``build/signoff/primitives/spec/mirror``. The corners are those of the specification (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C, all at 1.2 V), and the mismatch rows use 30 samples at tt with the fixed seeds of ``signoff``.
+Every figure on this page comes from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the netlists that it extracts from the layouts with wire resistance and capacitance (``parasitics = "rc"``), unless a line names another run. The tables of each run are left in ``build/signoff/primitives/spec/BENCH``, one folder for each bench. The corners are those of the specification (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C, all at 1.2 V), and the mismatch rows use 30 samples at tt with the fixed seeds of ``signoff``.
 
 3-bit trim mirror
 -----------------
@@ -382,6 +382,377 @@ The ring helper draws a closed Activ ring with contacts and Metal1 around a box.
 
 Both pass drc and lvs. The extraction of ``ring_p_w0p5_d2_1x0p5`` is open on ``signoff/pending``: its every shape is on ``vss``, which is also the substrate, so it has no wiring capacitance, and the pex check refuses a netlist with 0 fF. With ``parasitics = "rc"`` the extraction of that run gives 13 resistors, which join the two dummies' contact columns, gates and body terminals to the ``vss`` pin. ``tests/test_cells.py`` checks that its schematic has the single net ``vss``.
 
+Differential pair
+-----------------
+
+Design
+~~~~~~
+
+The pair is the input of the flash ADC's comparators and of the detector's gain stage. Two matched devices share a source node ``tail``, which a tail device of the same finger size sinks (NMOS) or sources (PMOS) with its gate on ``bias``. The tail is part of the cell, so the pair and its current source share one ring and one row plan. The load is not, because the comparator and the gain stage load the pair differently.
+
+The comparators resolve 50 mV steps of the reference ladder, and each has a 3-bit offset trim. The specification's stretch row holds the input offset, mean and 3 sigma over 30 samples, to 10 mV, which leaves the trim a range of a few LSB for the rest of the comparator. The offset of a pair is set by the threshold mismatch of its two sides, whose sigma is sqrt(2) AVT / sqrt(W L) for each side's total area. With the kit's AVT of 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS, a 3 sigma of about 6 mV needs 8 um2 a side for the NMOS pair and 4 um2 a side for the PMOS pair. Both cells use four fingers of 2 um a side, at L of 1 um (NMOS) and 0.5 um (PMOS). The long channels also keep the pairs in moderate inversion at the comparators' 10 uA a side, where the current-factor mismatch adds little to the offset.
+
+Both polarities are signed off because the ladder spans 0.8 V. An NMOS pair needs its input common mode a VGS and a tail saturation voltage above ground, about 0.6 V, and a PMOS pair the same below the supply. The comparators of the upper taps use the NMOS pair and those of the lower taps the PMOS pair.
+
+.. list-table:: Signed-off pairs (W of one finger / L in um)
+   :header-rows: 1
+
+   * - cell
+     - input devices
+     - tail
+     - ring
+   * - ``pair_n_w2_l1_f4_t4_g0p5``
+     - 4 fingers a side of 2 / 1, NMOS
+     - 4 fingers of 2 / 1
+     - p-tap, 0.5 um
+   * - ``pair_p_w2_l0p5_f4_t4_g1``
+     - 4 fingers a side of 2 / 0.5, PMOS
+     - 4 fingers of 2 / 0.5
+     - n-tap in NWell, 1.0 um
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``inp``, ``inn``
+     - gates of the two sides
+   * - ``drain_p``, ``drain_n``
+     - drains of the ``inp`` and the ``inn`` side
+   * - ``bias``
+     - tail gate, from a mirror diode outside the cell
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - tail source, bulk of every device, ring
+
+Layout
+~~~~~~
+
+The cell has two rows. The tail row lies next to the rail, with its gate line below it and the rail on a Metal2 track over it. The pair's row above it is interdigitated as ABBA in two-finger devices (``a`` is the ``inp`` side), so both sides have their centroid at the row's centre and every device shares its outer columns with a neighbour on ``tail``. The tail's drains and the pair's sources meet on a Metal2 track in the channel between the rows. The two drains run on their own Metal2 tracks over the pair's row, and the two gate lines lie above it at the second and third level. Each row ends in a one-finger dummy of its finger size with its gate and far column on the rail. In the tail row the dummies are shorted, and in the pair's row they are off devices between ``tail`` and the rail. The PMOS cell has one pSD over both rows, because the rows' own implants would leave notches narrower than the pSD spacing rule across the channel.
+
+The largest current in either cell is the 20 uA of the tail, which the narrowest wire (Metal1 of 0.16 um, 160 uA at 85 C in the current-density table of the SG13G2 process specification) and a single contact (300 uA) carry with room to spare.
+
+Offset bench
+~~~~~~~~~~~~
+
+The bench ``pair`` (``benches/pair.sp`` with the post script ``bustle/bench/pair.py``) holds both drains of a pair at one voltage with ideal sources, so the two drain currents are compared with no load mismatch. The tail gate is driven by a diode-connected kit device of the tail's own size, fed by an ideal 20 uA. The differential input vid (``inp`` minus ``inn``) is applied as plus and minus vid/2 about the common mode and swept from -50 to +50 mV in 0.5 mV steps.
+
+.. list-table:: Bias of the ``pair`` bench
+   :header-rows: 1
+
+   * - cell
+     - tail diode, fed with 20 uA
+     - common mode
+     - drains
+   * - ``pair_n_w2_l1_f4_t4_g0p5``
+     - ``sg13_lv_nmos`` w=8u l=1u ng=4
+     - 0.75 V
+     - 0.8 V
+   * - ``pair_p_w2_l0p5_f4_t4_g1``
+     - ``sg13_lv_pmos`` w=8u l=0.5u ng=4
+     - 0.45 V
+     - 0.4 V
+
+The post script finds the vid at which the two drain currents are equal, by linear interpolation between the two sweep points that bracket the sign change of their difference. A positive offset means that ``inp`` must be higher than ``inn`` for the currents to balance. The slope of the current difference at the crossing is the transconductance of one side. It fails when the currents do not cross in the sweep or cross more than once, when the difference slopes the wrong way for the cell (``inp`` and ``inn`` swapped), when a current flows against the cell's direction, and when the tail carries less than 1 % of the diode's current.
+
+.. list-table:: Figures of the ``pair`` bench
+   :header-rows: 1
+
+   * - NMOS pair
+     - PMOS pair
+     - meaning
+   * - ``offset_mv``
+     - ``offset_p_mv``
+     - input offset (mV)
+   * - ``gm_us``
+     - ``gm_p_us``
+     - transconductance of one side at balance (uS)
+   * - ``id_ua``
+     - ``id_p_ua``
+     - current of each side at balance (uA)
+
+The specification's row ``pair_offset`` judges ``offset_mv`` only, because signoff takes one value a sample for a statistic. The NMOS pair is the comparators' first pair, and the PMOS pair's offset is printed as ``offset_p_mv`` and reported below without a row.
+
+A schematic run at tt with a 2 mV source in series with ``inp`` (``tests/test_pair_bench.py``) moves the reported offset from 0.000001 mV to -1.999999 mV, so the sign and the scale of the post script are those of the input.
+
+Results
+~~~~~~~
+
+In the signoff run of this page, the NMOS offset over 30 samples at tt on the extracted netlists has a mean of 0.435 mV and a sigma of 1.49 mV, so mean plus and minus 3 sigma lie at -4.03 and 4.90 mV against the row's 10 mV. The PMOS pair's offset over the same samples has a mean of 0.009 mV and a sigma of 1.61 mV (3 sigma of 4.8 mV). Both cells pass drc, lvs and pex, with areas of 142.3 um2 (NMOS) and 143.5 um2 (PMOS).
+
+.. list-table:: Nominal figures, from ``signoff sim signoff/primitives.toml pair --samples 0`` on the extracted netlists
+   :header-rows: 1
+
+   * - corner
+     - NMOS offset (mV)
+     - NMOS gm (uS)
+     - NMOS Id (uA)
+     - PMOS offset (mV)
+     - PMOS gm (uS)
+     - PMOS Id (uA)
+   * - tt
+     - -0.016
+     - 168.4
+     - 10.13
+     - 0.016
+     - 129.9
+     - 9.40
+   * - ss_hot
+     - -0.016
+     - 139.4
+     - 9.95
+     - 0.016
+     - 114.8
+     - 9.31
+   * - ff_cold
+     - -0.016
+     - 212.1
+     - 10.32
+     - 0.016
+     - 151.5
+     - 9.46
+
+The systematic offset of 16 uV comes from the extracted wiring, since the schematic gives 0.000001 mV.
+
+Offset against the Pelgrom estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws ``delvto``, ``factuo``, ``w`` and ``l`` independently for every device instance. The sigma of ``delvto`` and ``factuo`` is the kit's value divided by sqrt(W L) in um2, and that of ``w`` and ``l`` is absolute.
+
+.. list-table:: Mismatch parameters of the kit's lv devices
+   :header-rows: 1
+
+   * - device
+     - delvto
+     - factuo
+     - w
+     - l
+   * - NMOS
+     - 3.9 mV um
+     - 0.5 % um
+     - 4 nm
+     - 2 nm
+   * - PMOS
+     - 2.2 mV um
+     - 0.33 % um
+     - 4 nm
+     - 2 nm
+
+With n devices of width W and length L on each side, the estimated sigma of the offset is::
+
+    sigma^2 = (2 / n) [ AVT^2 / (W L) + (Id / gm)^2 (Abeta^2 / (W L) + (sigma_W / W)^2 + (sigma_L / L)^2) ]
+
+where Id/gm is the mean over the samples of the bench's ``id`` and ``gm``. The extracted netlist holds one device per finger (n = 4, W = 2 um). ``python -m bustle.bench.pelgrom build/signoff/primitives/spec`` reads the kit's mismatch files and the 30 samples of the signoff run of this page, and gives the table below. It fails when the ratio of estimate to sample sigma lies outside 0.75 to 1.33, which a factor of sqrt(2) or 2 would leave, and 30 samples give a sigma only to about 13 %.
+
+.. list-table:: Offset sigma, Pelgrom estimate against 30 samples at tt (mV)
+   :header-rows: 1
+
+   * - pair
+     - Id/gm
+     - threshold term
+     - current-factor term
+     - estimate
+     - samples
+     - ratio
+   * - ``pair_n_w2_l1_f4_t4_g0p5``
+     - 60.1
+     - 1.950
+     - 0.192
+     - 1.959
+     - 1.490
+     - 1.315
+   * - ``pair_p_w2_l0p5_f4_t4_g1``
+     - 72.4
+     - 1.556
+     - 0.285
+     - 1.581
+     - 1.610
+     - 0.982
+
+The NMOS ratio lies near the band's edge. Runs of ``signoff sim signoff/primitives.toml pair --samples 300`` gave ratios of 1.030 (NMOS) and 1.001 (PMOS) on the extracted netlists, so the 30 signed-off NMOS samples are a low draw, and the estimate holds. The seeds are fixed, so the signed-off figure is the same in every run.
+
+Cascode stack
+-------------
+
+Design
+~~~~~~
+
+The cascode stack is a current source or sink of high output resistance for the LNA's bias distribution. The lower device's gate is ``gate``, its drain is ``mid``, and the cascode on top of it has its gate on ``cascode_gate`` and its drain on ``out``. The cascode holds ``mid`` at its own gate voltage less its VGS, so a change of ``out`` reaches the lower device divided by the cascode's intrinsic gain. The output resistance of the stack is::
+
+    Rout = ro1 + ro2 + (gm2 + gmb2) ro1 ro2,   so   Rout / ro1 = 1 + ro2 / ro1 + (gm2 + gmb2) ro2
+
+where 1 is the lower device and 2 the cascode. The specification's stretch row holds Rout / ro1 to at least 10 at every corner.
+
+The lower device has the finger of the trim mirror's units (1.25 / 0.5 um in the NMOS cell, 2.5 / 0.5 um in the PMOS cell), so the stack can hang on the trim mirror's ``gate`` line and copy its reference. With four fingers against the mirror's two reference fingers it copies twice the 50 uA reference, 100 uA at equal drain voltages. The cascode is wider than the lower device at the same L of 0.5 um, so its VGS is smaller and ``mid`` sits about 0.3 V from the rail when the cascode gate is 0.3 V beyond the lower gate. At L of 0.5 um the lv devices have an intrinsic gain near 20, which sets the figure. ``mid`` is a port, so a low-voltage cascode mirror can sense it and a bench can force it.
+
+.. list-table:: Signed-off stacks (W of one finger / L in um)
+   :header-rows: 1
+
+   * - cell
+     - lower device
+     - cascode
+     - ring
+   * - ``cascode_n_w1p25_l0p5_u2x0p5_f4_g0p5``
+     - 4 fingers of 1.25 / 0.5, NMOS
+     - 4 fingers of 2 / 0.5
+     - p-tap, 0.5 um
+   * - ``cascode_p_w2p5_l0p5_u4x0p5_f4_g1``
+     - 4 fingers of 2.5 / 0.5, PMOS
+     - 4 fingers of 4 / 0.5
+     - n-tap in NWell, 1.0 um
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``gate``
+     - gate of the lower device
+   * - ``cascode_gate``
+     - gate of the cascode
+   * - ``mid``
+     - drain of the lower device and source of the cascode
+   * - ``out``
+     - drain of the cascode, the current output
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - source of the lower device, bulk of both, ring
+
+Layout
+~~~~~~
+
+The stack is drawn in the pair's two-row form by the same script (``bustle/layout/stack.py``). The lower row lies next to the rail with its gate line below it and the rail on a Metal2 track over it. ``mid`` joins the lower row's drains and the cascode row's sources on a track in the channel between the rows, and ``out`` runs on a track over the cascode row, whose gate line lies above it. The kit's PCell draws the fingers of one device in parallel only, and the two devices have different widths, so they do not share a diffusion. The dummies of the lower row are shorted, and those of the cascode row are off devices between ``mid`` and the rail. The 100 uA of the stack is carried by Metal1 of 0.16 um or more (160 uA at 85 C), a contact on every column and a Via1 on every landing.
+
+Results
+~~~~~~~
+
+The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/bench/cascode.py``) biases each stack from a diode like the trim mirror's and compares the output resistance of the stack with that of its lower device alone at the same current and drain voltage. Both slopes are least-squares fits over the whole sweep. The post script fails on a sweep that is short, unordered or does not straddle its centre, on a current against the cell's direction or a slope that is not positive, and when the lone lower device's current differs from the stack's by more than 1 %, which would mean that it is not at the stack's bias.
+
+.. list-table:: Bias of the ``cascode`` bench
+   :header-rows: 1
+
+   * - item
+     - NMOS stack
+     - PMOS stack
+   * - lower gate
+     - diode ``sg13_lv_nmos`` w=5u l=0.5u ng=4, fed with 100 uA
+     - diode ``sg13_lv_pmos`` w=10u l=0.5u ng=4, fed with 100 uA
+   * - ``cascode_gate``
+     - lower gate + 0.3 V
+     - lower gate - 0.3 V
+   * - ``out``
+     - VDD/2, swept by +-50 mV in 10 mV steps
+     - VDD/2, swept by +-50 mV in 10 mV steps
+   * - lower device alone
+     - a second instance with ``cascode_gate`` on ``vss`` and ``out`` tied to ``mid``, ``mid`` forced to the stack's ``mid`` +-10 mV in 2 mV steps
+     - the same with ``cascode_gate`` on ``vdd``
+
+.. list-table:: ``rout_gain`` (stack's Rout over the lone lower device's ro)
+   :header-rows: 1
+
+   * - corner
+     - NMOS, extracted
+     - PMOS, extracted
+     - NMOS, schematic
+     - PMOS, schematic
+   * - tt
+     - 18.82
+     - 15.61
+     - 18.85
+     - 15.70
+   * - ss_hot
+     - 14.48
+     - 11.23
+     - 14.54
+     - 11.30
+   * - ff_cold
+     - 22.52
+     - 21.98
+     - 22.55
+     - 22.07
+
+The extracted figures are those of the signoff run of this page, and the schematic ones come from ``signoff sim signoff/primitives.toml cascode --schematic --corner NAME``. Both cells pass drc, lvs and pex, with areas of 59.1 um2 (NMOS) and 126.4 um2 (PMOS).
+
+.. list-table:: Other figures of the extracted runs
+   :header-rows: 1
+
+   * - cell, corner
+     - Rout (kOhm)
+     - ro of the lower device (kOhm)
+     - current (uA)
+     - ``mid`` (V)
+   * - NMOS, tt
+     - 431
+     - 22.9
+     - 91.7
+     - 0.319
+   * - NMOS, ss_hot
+     - 318
+     - 22.0
+     - 90.9
+     - 0.328
+   * - NMOS, ff_cold
+     - 508
+     - 22.5
+     - 92.4
+     - 0.312
+   * - PMOS, tt
+     - 315
+     - 20.2
+     - 92.6
+     - 0.885
+   * - PMOS, ss_hot
+     - 194
+     - 17.2
+     - 91.8
+     - 0.880
+   * - PMOS, ff_cold
+     - 522
+     - 23.8
+     - 93.3
+     - 0.892
+
+The stacks carry 91 to 94 uA rather than the diode's 100 uA, because the lower device's drain sits about 0.32 V from its rail while the diode's sits at its VGS. The PMOS stack at ss_hot has the least margin over the row's 10. Its two devices share the 0.6 V from ``vdd`` to ``out``, and at tt the hand check below finds 28 mV of VSD above VDS,sat on the cascode and 17 mV on the lower device. The lower device's VDS,sat is fixed by the trim mirror's unit, whose gate line the stack shares, so a wider cascode only moves the shortage to it. An ngspice run of the bench on the schematic netlists with a cascode finger of 8 um instead of 4 um (the kit's ss models at 85 C, and tt at 27 C, not kept in the repository) gave 8.8 and 14.1. With ``out`` lower than mid-supply the PMOS stack has more room.
+
+Hand check
+~~~~~~~~~~
+
+``python -m bustle.bench.cascode_hand`` runs ``benches/cascode.sp`` on the schematic netlists at tt, 27 C and 1.2 V with op probes on every device of both stacks, and ``tests/test_cascode_hand.py`` holds each compared figure to 0.8 to 1.25 of the sweep of the same run, so a factor of 2 fails it. The upper and the lower devices are found from their nets and summed over their fingers, and the hand gain is the formula of the design section.
+
+.. list-table:: Hand figures against the same run's sweeps
+   :header-rows: 1
+
+   * - figure
+     - NMOS
+     - PMOS
+   * - gm_up, gmb_up, gds_up (uS)
+     - 846, 98.0, 54.6
+     - 603, 104, 48.4
+   * - ro_up, ro_low (kOhm)
+     - 18.3, 22.8
+     - 20.7, 20.3
+   * - VDS and VDS,sat of the cascode (V)
+     - 0.281, 0.202
+     - 0.285, 0.257
+   * - VDS and VDS,sat of the lower device (V)
+     - 0.320, 0.234
+     - 0.315, 0.298
+   * - gm_up ro_up
+     - 15.5
+     - 12.5
+   * - (gm_up + gmb_up) ro_up
+     - 17.3
+     - 14.6
+   * - rout_gain, hand and sweep
+     - 19.11 and 18.85 (1.014)
+     - 16.61 and 15.70 (1.058)
+   * - Rout, hand and sweep (kOhm)
+     - 436 and 430 (1.014)
+     - 337 and 317 (1.061)
+   * - ro of the lower device, hand and sweep (kOhm)
+     - 22.8 and 22.8 (1.000)
+     - 20.3 and 20.2 (1.003)
+
+The body effect adds 11 % (NMOS) and 17 % (PMOS) to the cascode's gm ro, and ro_up / ro_low adds about one. The PMOS hand figure lies 6 % high because the sweep's fit over +-50 mV includes the cascode's approach to triode at the high end of ``out``. The arithmetic of the post script is checked on made-up tables in ``tests/test_cascode_bench.py``.
+
 Ring and dummy check
 --------------------
 
@@ -416,6 +787,6 @@ A registered cell that needs a ring is judged as follows, and the first message 
 
 A device row is one line of gates on an NMOS or PMOS Activ polygon. The row's axis is the direction of the gates' channels, found from the gate edges that lie on the Activ outline, so the check gives the same answer in all eight orientations. A polygon that holds two parallel lines of gates, as where two rows share a far diffusion, is judged as two rows, and a polygon whose gates form no lines fails as ``dummy missing``. A dummy is held to its neighbour, so rows of mixed finger size or with wider drain columns pass when each dummy matches the device beside it. A row of dummies alone, as in the ring cells, takes its size from the parameter set. A dummy's inner diffusion is shared with the row's last device, so it is on that device's outer net. In the mirror rows this is the rail and the dummies are fully shorted. In the switch, cascode and reference rows it is ``a`` or ``cr``, so those dummies are off devices between that node and the rail. The check accepts both, and asks the rail only of the dummy's gate and far diffusion. Other messages are ``no devices``, ``empty cell``, ``empty layout``, ``cannot read`` and ``missing file``.
 
-The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time and states the answer a correct check must give. They hold renamed tops, the cell under a ``chip`` top and nested in a block, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies (also by one 5 nm grid step), dummies of the wrong implant, a dummy tied through Metal3, rings without corner squares, a GatPoly line across the ring, rings butted by a row, untied rings, stray rail texts, an NWell only under the ring, loose devices beside a cell and gates that a chip shape makes over a cell. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs.
+The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time and states the answer a correct check must give. They hold renamed tops, the cell under a ``chip`` top and nested in a block, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies (also by one 5 nm grid step), dummies of the wrong implant, a dummy tied through Metal3, rings without corner squares, a GatPoly line across the ring, rings butted by a row, untied rings, stray rail texts, an NWell only under the ring, loose devices beside a cell and gates that a chip shape makes over a cell. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs. Every registered cell passes as built, and each pair and stack fails with its ring removed and with the left dummy of its lower row or the right dummy of its upper row removed.
 
-Two faults of ``signoff/primitives.toml`` plant a layout bug in a copy of the project: the NMOS mirror drawn without its ring, and the lowest mirror row of the NMOS mirror without its right end dummy. In the signoff run above the check caught both, printing ``ring missing`` and ``dummy missing``.
+Three faults of ``signoff/primitives.toml`` plant a layout bug for the check in a copy of the project: the NMOS mirror drawn without its ring, the lowest mirror row of the NMOS mirror without its right end dummy, and the NMOS pair drawn without its ring. In the signoff run of this page the check caught all three, printing ``ring missing``, ``dummy missing`` and ``ring missing``. A fourth fault, ``pair_spacing_cut``, moves the right half of the NMOS pair's row 0.4 um to the right, which leaves the two halves' Activ 0.1 um apart, and drc catches it on rule Act.b (0.21 um), together with the contact, GatPoly and Metal1 rules that the moved devices break against their unmoved straps.

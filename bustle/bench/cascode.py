@@ -1,0 +1,134 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bustle.bench.tables import TableError, finite, read_sweep
+from bustle.params import lookup
+
+KEYS = ("cell", "vdd", "out", "mid")
+POLARITIES = ("n", "p")
+MIN_POINTS = 5
+MATCH = 0.01
+
+# a point this close to the centre counts as on it
+CENTRE_TOLERANCE = 1e-9
+
+
+def read_table(text):
+    """Parse a cascode table: 'cell NAME', then 'vdd', 'out' and 'mid' in volts, each once."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in KEYS:
+            raise TableError(f"line {number}: cannot read {line!r}")
+        key = words[0]
+        if key in values:
+            raise TableError(f"line {number}: {key} given twice")
+        values[key] = words[1] if key == "cell" else finite(words[1], number, line)
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise TableError(f"table lacks its {', '.join(missing)} line")
+    if not 0 < values["out"] < values["vdd"] or not 0 < values["mid"] < values["vdd"]:
+        raise TableError(f"out {values['out']} or mid {values['mid']} V lies outside the supply {values['vdd']} V")
+    return values
+
+
+def ordered_sweep(text, column, centre):
+    """A wrdata sweep as written by one dc run: ascending, long enough, and reaching both sides of its centre."""
+    voltages, currents = read_sweep(text, column)
+
+    # read_sweep sorts, so the order is checked on the rows as written
+    lines = [line for line in text.splitlines() if line.strip()]
+    written = [float(line.split()[0]) for line in lines[1:]]
+    if written != sorted(written):
+        raise TableError("sweep is not in ascending order")
+
+    if len(voltages) < MIN_POINTS:
+        raise TableError(f"sweep has {len(voltages)} points, fewer than {MIN_POINTS}")
+    if not voltages[0] < centre - CENTRE_TOLERANCE or not voltages[-1] > centre + CENTRE_TOLERANCE:
+        raise TableError(f"sweep {voltages[0]:g} to {voltages[-1]:g} V does not straddle {centre:g} V")
+    if np.any(currents <= 0):
+        raise TableError(f"current at {voltages[np.argmin(currents)]:g} V is not in the cell's own direction")
+    return voltages, currents
+
+
+def conductance(voltages, currents, polarity):
+    """Least-squares slope of the current against the headroom from the cell's own rail (A/V)."""
+    headroom = voltages if polarity == "n" else -voltages
+    headroom = headroom - headroom.mean()
+
+    # relative to one point, so that a flat table gives a slope of exactly zero
+    change = currents - currents[0]
+    slope = float(np.sum(headroom * (change - change.mean())) / np.sum(headroom ** 2))
+    if slope <= 0:
+        raise TableError(f"slope {slope:g} A/V is not positive")
+    return slope
+
+
+def cell_figures(table_text, stack_text, lower_text, polarity=None):
+    table = read_table(table_text)
+    params = lookup(table["cell"])
+    if polarity not in (None, params.polarity):
+        raise TableError(f"{table['cell']} is not {polarity}-type")
+    polarity = params.polarity
+    column = "sink" if polarity == "n" else "source"
+
+    # stack swept on out, lower device alone swept on its offset from the stack's mid
+    try:
+        stack = ordered_sweep(stack_text, column, table["out"])
+        stack_conductance = conductance(*stack, polarity)
+    except TableError as error:
+        raise TableError(f"stack: {error}") from error
+    try:
+        lower = ordered_sweep(lower_text, column, 0.0)
+        lower_conductance = conductance(*lower, polarity)
+    except TableError as error:
+        raise TableError(f"lower device: {error}") from error
+
+    # both must carry the same current, or the lone device is not at the stack's bias
+    stack_current = float(np.interp(table["out"], *stack))
+    lower_current = float(np.interp(0.0, *lower))
+    if abs(lower_current / stack_current - 1) > MATCH:
+        raise TableError(f"lower device alone carries {lower_current:.4g} A against the stack's "
+                         f"{stack_current:.4g} A, more than {MATCH:.0%} apart")
+
+    return table["cell"], {
+        "rout_gain": lower_conductance / stack_conductance,
+        f"rout_{polarity}_kohm": 1e-3 / stack_conductance,
+        f"ro_lower_{polarity}_kohm": 1e-3 / lower_conductance,
+        f"current_{polarity}_ua": 1e6 * stack_current,
+        f"mid_{polarity}_v": table["mid"],
+    }
+
+
+def folder_figures(folder):
+    """Figures of both stacks from the tables in folder, NMOS first."""
+    folder = Path(folder)
+    results = {}
+    for polarity in POLARITIES:
+        names = [f"cascode_{polarity}.txt", f"stack_{polarity}.txt", f"lower_{polarity}.txt"]
+        missing = [name for name in names if not (folder / name).is_file()]
+        if missing:
+            raise TableError(f"{', '.join(missing)} missing from {folder}")
+        try:
+            cell, values = cell_figures(*((folder / name).read_text() for name in names), polarity)
+        except TableError as error:
+            raise TableError(f"{' or '.join(names)}: {error}") from error
+        results[cell] = values
+    return results
+
+
+def main(folder):
+    for cell, values in folder_figures(folder).items():
+        print(f"* {cell}", *(f"{name} = {value:.5g}" for name, value in values.items()), sep="\n")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    except (TableError, KeyError) as error:
+        raise SystemExit(f"cascode: {error}")

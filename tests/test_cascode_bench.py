@@ -1,0 +1,318 @@
+import os
+import re
+import subprocess
+from contextlib import nullcontext
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bustle.bench.cascode import (MATCH, MIN_POINTS, TableError, cell_figures, conductance, folder_figures, main,
+                                  ordered_sweep, read_table)
+from bustle.params import CASCODE_N, CASCODE_P
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = {"n": CASCODE_N, "p": CASCODE_P}
+MIDS = {"n": 0.32, "p": 0.885}
+OUT = 0.6
+CURRENT = 92e-6
+STACK_GRID = np.round(OUT - 0.05 + 0.01 * np.arange(11), 6)
+LOWER_GRID = np.round(-0.01 + 0.002 * np.arange(11), 6)
+
+
+def table(polarity="n", cell=None, vdd="1.2", out=f"{OUT}", mid=None):
+    cell = cell or CELLS[polarity].name
+    mid = mid or f"{MIDS[polarity]}"
+    return f"cell {cell}\nvdd {vdd}\nout {out}\nmid {mid}\n"
+
+
+def sweep(voltages, currents, column="sink"):
+    lines = [f" v-sweep           {column}"]
+    lines += [f" {volts: .10e} {amps: .10e} " for volts, amps in zip(voltages, currents)]
+    return "\n".join(lines) + "\n"
+
+
+def line(voltages, centre, kohm, polarity="n", current=CURRENT):
+    """Current of a source of kohm around centre, rising with the headroom from the cell's own rail."""
+    sign = 1 if polarity == "n" else -1
+    return current + sign * (np.asarray(voltages) - centre) / (kohm * 1e3)
+
+
+def texts(polarity="n", rout=400.0, ro=20.0, lower_current=CURRENT):
+    column = "sink" if polarity == "n" else "source"
+    return (table(polarity),
+            sweep(STACK_GRID, line(STACK_GRID, OUT, rout, polarity), column),
+            sweep(LOWER_GRID, line(LOWER_GRID, 0.0, ro, polarity, lower_current), column))
+
+
+def write_tables(folder, rout=None, ro=None):
+    """Both stacks' tables in folder; rout and ro in kohm by polarity."""
+    rout = rout or {"n": 400.0, "p": 300.0}
+    ro = ro or {"n": 20.0, "p": 20.0}
+    for polarity in CELLS:
+        for kind, text in zip(("cascode", "stack", "lower"), texts(polarity, rout[polarity], ro[polarity])):
+            (Path(folder) / f"{kind}_{polarity}.txt").write_text(text)
+
+
+def stack_sweep(voltages, currents):
+    return ordered_sweep(sweep(voltages, currents), "sink", OUT)
+
+
+def outcome(fails, says):
+    return pytest.raises(TableError, match=says) if fails else nullcontext()
+
+
+def post(*arguments, folder=None):
+    """The post script as signoff starts it, with the folder in SIGNOFF_DIR or else in its arguments."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "bustle.bench.cascode", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+# known slopes
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_known_slopes_give_their_ratio(polarity):
+    cell, values = cell_figures(*texts(polarity, rout=400.0, ro=20.0))
+    assert cell == CELLS[polarity].name
+    assert values["rout_gain"] == pytest.approx(20.0, rel=1e-6)
+    assert values[f"rout_{polarity}_kohm"] == pytest.approx(400.0, rel=1e-6)
+    assert values[f"ro_lower_{polarity}_kohm"] == pytest.approx(20.0, rel=1e-6)
+    assert values[f"current_{polarity}_ua"] == pytest.approx(92.0, rel=1e-6)
+    assert values[f"mid_{polarity}_v"] == MIDS[polarity]
+
+
+def test_slope_is_fitted_over_the_whole_sweep():
+    # 1 uA too much at the last point only: the least-squares slope moves by 1 uA * 0.05 V / 0.011 V2
+    currents = line(STACK_GRID, OUT, 400.0)
+    currents[-1] += 1e-6
+    expected = 1 / 400e3 + 1e-6 * 0.05 / 0.011
+    assert conductance(*stack_sweep(STACK_GRID, currents), "n") == pytest.approx(expected, rel=1e-6)
+
+
+def test_curvature_even_about_the_centre_leaves_the_slope():
+    currents = line(STACK_GRID, OUT, 400.0) + 1e-4 * (STACK_GRID - OUT) ** 2
+    assert conductance(*stack_sweep(STACK_GRID, currents), "n") == pytest.approx(1 / 400e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("rout, gain", [(199.8, 9.99), (200.2, 10.01)])
+def test_gain_at_the_limit(rout, gain):
+    cell, values = cell_figures(*texts("n", rout=rout, ro=20.0))
+    assert values["rout_gain"] == pytest.approx(gain, rel=1e-6)
+    assert (values["rout_gain"] >= 10) is (rout >= 200.0)
+
+
+# length and straddle of each sweep
+
+@pytest.mark.parametrize("points, fails", [(MIN_POINTS, False), (MIN_POINTS - 1, True)])
+def test_too_few_points(points, fails):
+    voltages = np.round(OUT - 0.02 + 0.04 * np.arange(points) / (points - 1), 6)
+    with outcome(fails, "fewer"):
+        stack_sweep(voltages, line(voltages, OUT, 400.0))
+
+
+@pytest.mark.parametrize("voltages, fails", [
+    (STACK_GRID[STACK_GRID <= OUT], True),
+    (np.append(STACK_GRID[STACK_GRID < OUT], OUT + 1e-6), False),
+    (STACK_GRID[STACK_GRID >= OUT], True),
+    (np.insert(STACK_GRID[STACK_GRID > OUT], 0, OUT - 1e-6), False),
+], ids=["ends_at_centre", "ends_past_centre", "starts_at_centre", "starts_before_centre"])
+def test_sweep_must_straddle_its_centre(voltages, fails):
+    with outcome(fails, "straddle"):
+        stack_sweep(voltages, line(voltages, OUT, 400.0))
+
+
+def test_lower_sweep_straddles_zero_offset():
+    stack, lower = texts("n")[1:]
+    half = sweep(LOWER_GRID[LOWER_GRID >= 0], line(LOWER_GRID[LOWER_GRID >= 0], 0.0, 20.0))
+    with pytest.raises(TableError, match="lower device: .*straddle"):
+        cell_figures(table("n"), stack, half)
+
+
+# currents and slopes
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_current_in_the_wrong_direction_fails(polarity):
+    column = "sink" if polarity == "n" else "source"
+    currents = -line(STACK_GRID, OUT, 400.0, polarity)
+    with pytest.raises(TableError, match="direction"):
+        ordered_sweep(sweep(STACK_GRID, currents, column), column, OUT)
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_one_point_in_the_wrong_direction_fails_at_either_end(index):
+    currents = line(STACK_GRID, OUT, 400.0)
+    currents[index] = -1e-9
+    with pytest.raises(TableError, match=f"current at {STACK_GRID[index]:g} V"):
+        stack_sweep(STACK_GRID, currents)
+
+
+@pytest.mark.parametrize("kohm", [-400.0, np.inf], ids=["falling", "flat"])
+@pytest.mark.parametrize("which", ["stack", "lower device"])
+def test_zero_or_negative_slope_fails(kohm, which):
+    good = texts("n")
+    bad = texts("n", rout=kohm, ro=kohm)
+    stack, lower = (bad[1], good[2]) if which == "stack" else (good[1], bad[2])
+    with pytest.raises(TableError, match=f"{which}: slope .* not positive"):
+        cell_figures(table("n"), stack, lower)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_slope_against_the_rail_fails(polarity):
+    # a p-type table that rises with out, read as p, is a falling source
+    other = "p" if polarity == "n" else "n"
+    column = "sink" if polarity == "n" else "source"
+    voltages, currents = ordered_sweep(sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0, other), column), column, OUT)
+    with pytest.raises(TableError, match="not positive"):
+        conductance(voltages, currents, polarity)
+
+
+@pytest.mark.parametrize("scale, fails", [
+    (1 + MATCH * 0.99, False), (1 + MATCH * 1.01, True), (1 - MATCH * 0.99, False), (1 - MATCH * 1.01, True)])
+def test_lower_current_must_match_the_stack(scale, fails):
+    with outcome(fails, "apart"):
+        cell_figures(*texts("n", lower_current=CURRENT * scale))
+
+
+# bad tables
+
+@pytest.mark.parametrize("text", [
+    "",
+    table().replace("mid 0.32\n", ""),
+    table().replace("cell ", "name "),
+    table() + "mid 0.33\n",
+    table() + "garbage\n",
+    table().replace("mid 0.32", "mid 0.32v"),
+    table().replace("mid 0.32", "mid nan"),
+    table().replace("out 0.6", "out inf"),
+    table().replace("out 0.6", "out 0.6 V"),
+    table(mid="1.3"),
+    table(out="0"),
+    table(vdd="0"),
+], ids=["empty", "no_mid", "no_cell", "mid_twice", "garbage", "unit", "nan", "inf", "three_words",
+        "mid_above_supply", "out_at_rail", "no_supply"])
+def test_garbled_table_fails(text):
+    with pytest.raises(TableError):
+        read_table(text)
+
+
+GOOD = sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0))
+GARBLED = {
+    "empty": "",
+    "other_column": GOOD.replace("sink", "source"),
+    "no_header": GOOD.split("\n", 1)[1],
+    "word": GOOD.replace(" 6.0000000000e-01 ", " six ", 1),
+    "three_columns": GOOD.replace(" 6.0000000000e-01 ", " 6.0000000000e-01 1e-6 ", 1),
+    "nan": GOOD.replace(" 9.2000000000e-05 ", " nan ", 1),
+    "NaN": GOOD.replace(" 9.2000000000e-05 ", " NaN ", 1),
+    "inf": GOOD.replace(" 9.2000000000e-05 ", " inf ", 1),
+    "garbage": GOOD + "garbage\n",
+}
+
+
+def test_good_sweep_reads():
+    voltages, currents = ordered_sweep(GOOD, "sink", OUT)
+    assert list(voltages) == list(STACK_GRID)
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_sweep_fails(name):
+    with pytest.raises(TableError):
+        ordered_sweep(GARBLED[name], "sink", OUT)
+
+
+def test_repeated_point_fails():
+    voltages = np.insert(STACK_GRID, 5, STACK_GRID[5])
+    with pytest.raises(TableError, match="twice"):
+        stack_sweep(voltages, line(voltages, OUT, 400.0))
+
+
+@pytest.mark.parametrize("order", ["swapped", "descending"])
+def test_unordered_sweep_fails(order):
+    voltages = STACK_GRID.copy()
+    if order == "swapped":
+        voltages[[3, 4]] = voltages[[4, 3]]
+    else:
+        voltages = voltages[::-1]
+    with pytest.raises(TableError, match="ascending"):
+        stack_sweep(voltages, line(voltages, OUT, 400.0))
+
+
+# the post script over a folder
+
+def test_main_prints_both_stacks(tmp_path, capsys):
+    write_tables(tmp_path)
+    main(tmp_path)
+    output = capsys.readouterr().out
+    cells = re.findall(r"(?m)^\* (\S+)$", output)
+    assert cells == [CASCODE_N.name, CASCODE_P.name]
+    gains = [float(value) for value in re.findall(r"(?m)^rout_gain = (\S+)$", output)]
+    assert gains == pytest.approx([20.0, 15.0], rel=1e-4)
+    assert re.search(r"(?m)^rout_p_kohm = 300$", output)
+    assert re.search(r"(?m)^ro_lower_n_kohm = 20$", output)
+
+
+@pytest.mark.parametrize("first, second", [("n", "p"), ("p", "n")])
+def test_either_stack_failing_fails_the_folder(tmp_path, first, second):
+    # a falling stack on one side only, each way round
+    write_tables(tmp_path, rout={first: -300.0, second: 300.0})
+    with pytest.raises(TableError, match=f"stack_{first}.txt"):
+        folder_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower")
+                                  for polarity in "np"])
+def test_missing_file_fails(tmp_path, name):
+    write_tables(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(TableError, match=name):
+        folder_figures(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(TableError, match="missing"):
+        folder_figures(tmp_path)
+
+
+def test_cell_of_the_other_polarity_fails(tmp_path):
+    write_tables(tmp_path)
+    (tmp_path / "cascode_n.txt").write_text(table("n", cell=CASCODE_P.name))
+    with pytest.raises(TableError, match="not n-type"):
+        folder_figures(tmp_path)
+
+
+def test_unknown_cell_fails(tmp_path):
+    write_tables(tmp_path)
+    (tmp_path / "cascode_p.txt").write_text(table("p", cell="cascode_nokit"))
+    with pytest.raises(KeyError):
+        folder_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name, garble, says", [
+    ("lower_p.txt", (" 9.2000000000e-05 ", " 9.2e-05x "), "cannot read"),
+    ("cascode_n.txt", ("mid 0.32", "mid"), "cannot read"),
+    ("cascode_p.txt", ("cell cascode_p", "cell cascode_nokit"), "unknown cell"),
+])
+def test_post_script_exits_non_zero(tmp_path, name, garble, says):
+    write_tables(tmp_path)
+    path = tmp_path / name
+    path.write_text(path.read_text().replace(*garble, 1))
+    result = post(folder=tmp_path)
+    assert result.returncode != 0
+    assert says in result.stderr
+    assert "rout_gain" not in result.stdout
+
+
+@pytest.mark.parametrize("where", ["environment", "argument"])
+def test_post_script_finds_its_folder(tmp_path, where):
+    write_tables(tmp_path)
+    result = post(folder=tmp_path) if where == "environment" else post(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("rout_gain = ") == 2
+
+
+def test_deck_names_the_registered_cells():
+    deck = (ROOT / "benches" / "cascode.sp").read_text()
+    assert set(re.findall(r"\bcascode_[np]_\w+", deck)) == {CASCODE_N.name, CASCODE_P.name}
