@@ -14,6 +14,9 @@ LINE_PITCH = LINE + RULES["m1_space"]
 LINE_START = RULES["m1_space"]
 POLY_PAD = RULES["cont_size"] / 2 + RULES["poly_over_cont"]
 
+# clearance of a ring's Activ from the devices, by ring type
+RING_CLEAR = {"p": 0.45, "n": 0.7}
+
 VIA_PAD = (RULES["via1_size"] / 2 + RULES["m1_over_via1"], RULES["via1_size"] / 2 + RULES["m1_over_via1_end"])
 
 
@@ -281,6 +284,19 @@ def strap(cell, drawn, side, levels, ends=None, rail_line=None):
         rect(cell, "metal1", x1, y1, x2, y2)
         lines[net] = (snap(x1), snap(x2), y1, y2)
     return lines
+
+
+def ring_box(cell, kind):
+    """Inner box of a ring kept clear of every shape in cell but the wells (x1, y1, x2, y2)."""
+    layout = cell.layout()
+    box = db.DBox()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == LAYERS["nwell"]:
+            continue
+        box += db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    clear = RING_CLEAR[kind]
+    return (snap(box.left - clear), snap(box.bottom - clear), snap(box.right + clear), snap(box.top + clear))
 
 
 def ring(cell, kind, inner, width):

@@ -4,8 +4,8 @@ from bustle.params import LAYERS, CascodeStack, DiffPair, snap
 from bustle.params.placement import (
     cascode_label_nets, cascode_rows, cascode_size, pair_label_nets, pair_rows, pair_size,
 )
-from bustle.layout.draw import cut_array, device_row, pin, rect, ring, row_width, strap, zone_depth
-from bustle.layout.trimmirror import CLEAR, COLUMN_CLEAR, land, middles, outers, span_of
+from bustle.layout.draw import cut_array, device_row, pin, rect, ring, ring_box, row_width, strap, zone_depth
+from bustle.layout.trimmirror import COLUMN_CLEAR, land, middles, outers, span_of
 
 TRACK = 0.3
 
@@ -76,14 +76,7 @@ def two_rows(cell, params, plan, size_of, nets_of, upper_levels, lower_level):
         rect(cell, "psd", implant.left, implant.bottom, implant.right, implant.top)
 
     # ring tight around everything but the wells
-    box = db.DBox()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) == LAYERS["nwell"]:
-            continue
-        box += db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
-    clear = CLEAR[params.ring]
-    inner = (snap(box.left - clear), snap(box.bottom - clear), snap(box.right + clear), snap(box.top + clear))
+    inner = ring_box(cell, params.ring)
     outer = ring(cell, params.ring, inner, params.ring_width)
 
     # dummies reach the ring on the left; the rail track lands on both sides of the ring

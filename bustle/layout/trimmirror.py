@@ -1,13 +1,11 @@
 import math
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from bustle.params import LAYERS, RULES, TrimMirror, snap
+from bustle.params import RULES, TrimMirror, snap
 from bustle.params.placement import loads, pair_nets, rows, size
 from bustle.layout.draw import (
     LINE, VIA_PAD, column_via, column_wire, cut_array, device_row, level_distance, pcell, pin, rect, ring,
-    row_width, strap, via1, zone_depth,
+    ring_box, row_width, strap, via1, zone_depth,
 )
 
 # code 7 currents: iref of 50 uA on the reference's two fingers, and the same on every unit finger
@@ -25,7 +23,6 @@ TAP_CLEAR = 0.35
 COLUMN_CLEAR = 0.25
 CASCADE_GAP = 0.54
 VERTICAL = 0.3
-CLEAR = {"p": 0.45, "n": 0.7}
 LOAD_CLEAR = 0.8
 
 
@@ -481,15 +478,7 @@ def draw(cell, params: TrimMirror):
         vertical.landings = [(low, high)]
 
     # ring drawn tight around everything but the wells
-    layout = cell.layout()
-    box = db.DBox()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) == LAYERS["nwell"]:
-            continue
-        box += db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
-    clear = CLEAR[params.ring]
-    inner = (snap(box.left - clear), snap(box.bottom - clear), snap(box.right + clear), snap(box.top + clear))
+    inner = ring_box(cell, params.ring)
     ring(cell, params.ring, inner, params.ring_width)
 
     # strips stop short of the loads, which must not lie over Activ, and of a reference cascode beside the rows

@@ -92,8 +92,20 @@ class GuardRing:
         return "vss" if self.ring == "p" else "vdd"
 
 
+class Polarised:
+    """Ring and rail of a cell of MOS devices of one polarity: NMOS in a p-tap ring on vss, PMOS in an n-tap ring on vdd."""
+
+    @property
+    def ring(self):
+        return "p" if self.polarity == "n" else "n"
+
+    @property
+    def rail(self):
+        return "vss" if self.polarity == "n" else "vdd"
+
+
 @dataclass(frozen=True)
-class TrimMirror:
+class TrimMirror(Polarised):
     polarity: str = "n"
     finger_w: float = 1.25
     l: float = 0.5
@@ -122,14 +134,6 @@ class TrimMirror:
                 f"_a{number(self.amplifier_w)}x{number(self.amplifier_l)}x{self.amplifier_fingers}"
                 f"_rh{number(self.load_w)}x{number(self.load_l)}"
                 f"_k{self.mirror_rows}_g{number(self.ring_width)}")
-
-    @property
-    def ring(self):
-        return "p" if self.polarity == "n" else "n"
-
-    @property
-    def rail(self):
-        return "vss" if self.polarity == "n" else "vdd"
 
     @property
     def far_rail(self):
@@ -164,7 +168,7 @@ class TrimMirror:
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(Polarised):
     polarity: str = "n"
     finger_w: float = 2.0
     l: float = 1.0
@@ -178,20 +182,12 @@ class DiffPair:
                 f"_t{self.tail_fingers}_g{number(self.ring_width)}")
 
     @property
-    def ring(self):
-        return "p" if self.polarity == "n" else "n"
-
-    @property
-    def rail(self):
-        return "vss" if self.polarity == "n" else "vdd"
-
-    @property
     def ports(self):
         return ["inp", "inn", "drain_p", "drain_n", "bias", self.rail]
 
 
 @dataclass(frozen=True)
-class CascodeStack:
+class CascodeStack(Polarised):
     polarity: str = "n"
     lower_w: float = 1.25
     lower_l: float = 0.5
@@ -204,14 +200,6 @@ class CascodeStack:
     def name(self):
         return (f"cascode_{self.polarity}_w{number(self.lower_w)}_l{number(self.lower_l)}"
                 f"_u{number(self.upper_w)}x{number(self.upper_l)}_f{self.fingers}_g{number(self.ring_width)}")
-
-    @property
-    def ring(self):
-        return "p" if self.polarity == "n" else "n"
-
-    @property
-    def rail(self):
-        return "vss" if self.polarity == "n" else "vdd"
 
     @property
     def ports(self):
