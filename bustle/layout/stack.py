@@ -19,7 +19,7 @@ def two_rows(cell, params, plan, size_of, nets_of, upper_levels, lower_level):
     """Lower row on the rail, the upper row's outer net in the channel between them, its middles over it.
 
     Both rows are centred on x = 0. The lower row's gate line lies below it and the upper row's gate
-    lines above it. Returns the Metal2 tracks and Metal1 gate lines by net, and the ring's inner box.
+    lines above it. Returns the Metal2 tracks and Metal1 gate lines by net.
     """
     lower_row, upper_row = plan
     rail = params.rail
@@ -87,7 +87,7 @@ def two_rows(cell, params, plan, size_of, nets_of, upper_levels, lower_level):
     for side in ((outer[0], inner[0]), (inner[2], outer[2])):
         cut_array(cell, "via1", side[0], y1, side[1], y2, 0.05, 0.05)
     tracks[rail] = (outer[0], outer[2], y1, y2)
-    return tracks, lines, inner
+    return tracks, lines
 
 
 def track_pin(cell, tracks, net):
@@ -104,8 +104,8 @@ def line_pin(cell, lines, net):
 
 
 def draw_pair(cell, params: DiffPair):
-    tracks, lines, _ = two_rows(cell, params, pair_rows(params), lambda kind: pair_size(params, kind),
-                                pair_label_nets, {"inp": 2, "inn": 3}, 2)
+    tracks, lines = two_rows(cell, params, pair_rows(params), lambda kind: pair_size(params, kind),
+                             pair_label_nets, {"inp": 2, "inn": 3}, 2)
     for net in ("drain_p", "drain_n", params.rail):
         track_pin(cell, tracks, net)
     for net in ("inp", "inn", "bias"):
@@ -113,8 +113,8 @@ def draw_pair(cell, params: DiffPair):
 
 
 def draw_cascode(cell, params: CascodeStack):
-    tracks, lines, _ = two_rows(cell, params, cascode_rows(params), lambda kind: cascode_size(params, kind),
-                                cascode_label_nets, {"cascode_gate": 2}, 2)
+    tracks, lines = two_rows(cell, params, cascode_rows(params), lambda kind: cascode_size(params, kind),
+                             cascode_label_nets, {"cascode_gate": 2}, 2)
     for net in ("mid", "out", params.rail):
         track_pin(cell, tracks, net)
     for net in ("gate", "cascode_gate"):
