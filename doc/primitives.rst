@@ -390,9 +390,9 @@ Design
 
 The pair is the input of the flash ADC's comparators and of the detector's gain stage. Two matched devices share a source node ``tail``, which a tail device of the same finger size sinks (NMOS) or sources (PMOS) with its gate on ``bias``. The tail is part of the cell, so the pair and its current source share one ring and one row plan. The load is not, because the comparator and the gain stage load the pair differently.
 
-The comparators resolve 50 mV steps of the reference ladder, and each has a 3-bit offset trim. The specification's stretch row holds the input offset, mean and 3 sigma over 30 samples, to 10 mV, which leaves the trim a range of a few LSB for the rest of the comparator. The offset of a pair is set by the threshold mismatch of its two sides, whose sigma is sqrt(2) AVT / sqrt(W L) for each side's total area. With the kit's AVT of 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS, a 3 sigma of about 6 mV needs 8 um2 a side for the NMOS pair and 4 um2 a side for the PMOS pair. Both cells use four fingers of 2 um a side, at L of 1 um (NMOS) and 0.5 um (PMOS). The long channels also keep the pairs in moderate inversion at the comparators' 10 uA a side, where the current-factor mismatch adds little to the offset.
+The comparators resolve 50 mV steps of the reference ladder, and each has a 3-bit offset trim. The specification's stretch row holds the input offset, mean and 3 sigma over 30 samples, to 10 mV, which leaves the trim a range of a few LSB for the rest of the comparator. The offset of a pair is set by the threshold mismatch of its two sides, whose sigma is sqrt(2) AVT / sqrt(W L) for each side's total area. With the kit's AVT of 3.9 mV um for the lv NMOS and 2.2 mV um for the lv PMOS, a 3 sigma of 6 mV or less needs at least 7.6 um2 a side for the NMOS pair and 2.4 um2 for the PMOS pair. Both cells use four fingers of 2 um a side, at L of 1 um (NMOS, 8 um2) and 0.5 um (PMOS, 4 um2), which give 5.9 and 4.7 mV by the threshold term alone. The long channels also keep the pairs in moderate inversion at the comparators' 10 uA a side, where the current-factor mismatch adds little to the offset.
 
-Both polarities are signed off because the ladder spans 0.8 V. An NMOS pair needs its input common mode a VGS and a tail saturation voltage above ground, about 0.6 V, and a PMOS pair the same below the supply. The comparators of the upper taps use the NMOS pair and those of the lower taps the PMOS pair.
+Both polarities are signed off because the ladder spans 0.8 V. An NMOS pair needs its input common mode a VGS and the tail's saturation voltage above ground, roughly 0.6 V by hand, and a PMOS pair the same below the supply. The comparators of the upper taps use the NMOS pair and those of the lower taps the PMOS pair.
 
 .. list-table:: Signed-off pairs (W of one finger / L in um)
    :header-rows: 1

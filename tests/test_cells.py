@@ -106,6 +106,16 @@ def test_ring_cell_schematic_has_one_net():
     assert all(set(terminals.split()) == {"vss"} for terminals in devices)
 
 
+@pytest.mark.parametrize("params", [params for params in CELLS.values() if hasattr(params, "ports")],
+                         ids=lambda params: params.name)
+def test_schematic_ports_are_those_of_the_parameter_set(params):
+    netlist = ROOT / "build" / "netlist" / f"{params.name}.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is absent, run make build first")
+    ports = re.search(rf"\.SUBCKT {params.name}\n\+ (.*)\n", netlist.read_text()).group(1).split()
+    assert ports == params.ports
+
+
 def test_primitives_configuration_lists_every_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(CELLS)

@@ -93,7 +93,7 @@ class GuardRing:
 
 
 class Polarised:
-    """Ring and rail of a cell of MOS devices of one polarity: NMOS in a p-tap ring on vss, PMOS in an n-tap ring on vdd."""
+    """Ring and rail of a one-polarity cell: NMOS in a p-tap ring on vss, PMOS in an n-tap ring on vdd."""
 
     @property
     def ring(self):

@@ -175,6 +175,7 @@ def cascode_label_nets(kind, label):
 
 
 def pair_size(params, kind):
+    """The tail has the pair's finger, so both rows share one pitch."""
     return params.finger_w, params.l
 
 
