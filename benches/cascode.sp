@@ -77,5 +77,12 @@ let sink = i(vlower_n)
 wrdata lower_n.txt sink
 let source = -i(vlower_p)
 wrdata lower_p.txt source
+
+* stacks, out swept over the whole supply for the output window
+dc vout 0 $supply 0.01
+let sink = i(vout_n)
+wrdata window_n.txt sink
+let source = -i(vout_p)
+wrdata window_p.txt source
 .endc
 .end

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from bustle.bench.cascode import (MATCH, MIN_POINTS, TableError, cell_figures, conductance, folder_figures, main,
-                                  ordered_sweep, read_table)
+                                  ordered_sweep, read_table, window)
+from bustle.bench.mirror import BAND
 from bustle.params import CASCODE_N, CASCODE_P
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +19,10 @@ OUT = 0.6
 CURRENT = 92e-6
 STACK_GRID = np.round(OUT - 0.05 + 0.01 * np.arange(11), 6)
 LOWER_GRID = np.round(-0.01 + 0.002 * np.arange(11), 6)
+WINDOW_GRID = np.round(0.01 * np.arange(121), 6)
+VDD = 1.2
+HEADROOM = 0.43
+COLUMNS = {"n": "sink", "p": "source"}
 
 
 def table(polarity="n", cell=None, vdd="1.2", out=f"{OUT}", mid=None):
@@ -38,19 +43,32 @@ def line(voltages, centre, kohm, polarity="n", current=CURRENT):
     return current + sign * (np.asarray(voltages) - centre) / (kohm * 1e3)
 
 
-def texts(polarity="n", rout=400.0, ro=20.0, lower_current=CURRENT):
-    column = "sink" if polarity == "n" else "source"
+def knee(edge, polarity="n", voltages=WINDOW_GRID):
+    """Flat current that falls over the last 50 mV toward the cell's own rail and is exactly 1 % low at edge."""
+    headroom = np.asarray(voltages) - edge if polarity == "n" else edge - np.asarray(voltages)
+    return CURRENT * (1 - 0.2 * np.maximum(0, 0.05 - headroom))
+
+
+def edge_at(headroom, polarity):
+    return headroom if polarity == "n" else VDD - headroom
+
+
+def texts(polarity="n", rout=400.0, ro=20.0, lower_current=CURRENT, headroom=HEADROOM):
+    column = COLUMNS[polarity]
     return (table(polarity),
             sweep(STACK_GRID, line(STACK_GRID, OUT, rout, polarity), column),
-            sweep(LOWER_GRID, line(LOWER_GRID, 0.0, ro, polarity, lower_current), column))
+            sweep(LOWER_GRID, line(LOWER_GRID, 0.0, ro, polarity, lower_current), column),
+            sweep(WINDOW_GRID, knee(edge_at(headroom, polarity), polarity), column))
 
 
-def write_tables(folder, rout=None, ro=None):
-    """Both stacks' tables in folder; rout and ro in kohm by polarity."""
+def write_tables(folder, rout=None, ro=None, headroom=None):
+    """Both stacks' tables in folder; rout and ro in kohm and the window's headroom in V, by polarity."""
     rout = rout or {"n": 400.0, "p": 300.0}
     ro = ro or {"n": 20.0, "p": 20.0}
+    headroom = headroom or {"n": HEADROOM, "p": HEADROOM}
     for polarity in CELLS:
-        for kind, text in zip(("cascode", "stack", "lower"), texts(polarity, rout[polarity], ro[polarity])):
+        for kind, text in zip(("cascode", "stack", "lower", "window"),
+                              texts(polarity, rout[polarity], ro[polarity], headroom=headroom[polarity])):
             (Path(folder) / f"{kind}_{polarity}.txt").write_text(text)
 
 
@@ -125,10 +143,10 @@ def test_sweep_must_straddle_its_centre(voltages, fails):
 
 
 def test_lower_sweep_straddles_zero_offset():
-    stack, lower = texts("n")[1:]
+    stack, lower, edges = texts("n")[1:]
     half = sweep(LOWER_GRID[LOWER_GRID >= 0], line(LOWER_GRID[LOWER_GRID >= 0], 0.0, 20.0))
     with pytest.raises(TableError, match="lower device: .*straddle"):
-        cell_figures(table("n"), stack, half)
+        cell_figures(table("n"), stack, half, edges)
 
 
 # currents and slopes
@@ -156,7 +174,7 @@ def test_zero_or_negative_slope_fails(kohm, which):
     bad = texts("n", rout=kohm, ro=kohm)
     stack, lower = (bad[1], good[2]) if which == "stack" else (good[1], bad[2])
     with pytest.raises(TableError, match=f"{which}: slope .* not positive"):
-        cell_figures(table("n"), stack, lower)
+        cell_figures(table("n"), stack, lower, good[3])
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -174,6 +192,103 @@ def test_slope_against_the_rail_fails(polarity):
 def test_lower_current_must_match_the_stack(scale, fails):
     with outcome(fails, "apart"):
         cell_figures(*texts("n", lower_current=CURRENT * scale))
+
+
+# output window
+
+def edges(voltages, currents, polarity="n"):
+    column = COLUMNS[polarity]
+    return window(sweep(voltages, currents, column), column, VDD, polarity)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("headroom", [0.43, 0.373], ids=["on_a_point", "between_points"])
+def test_knee_gives_its_edge_and_headroom(polarity, headroom):
+    cell, values = cell_figures(*texts(polarity, headroom=headroom))
+    assert values[f"window_{polarity}_v"] == pytest.approx(edge_at(headroom, polarity), abs=1e-9)
+    assert values[f"headroom_{polarity}_v"] == pytest.approx(headroom, abs=1e-9)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_curved_knee_is_interpolated_between_the_points_around_it(polarity):
+    # deviation growing by e every 30 mV toward the rail, 1 % at 0.4137 V of headroom
+    headroom = WINDOW_GRID if polarity == "n" else VDD - WINDOW_GRID
+    deviation = 0.01 * np.exp((0.4137 - headroom) / 0.03)
+    currents = CURRENT * (1 - deviation)
+    relative = np.abs(currents / np.interp(0.6, WINDOW_GRID, currents) - 1)
+    outer, inner = np.round([0.41, 0.42], 6) if polarity == "n" else np.round([0.79, 0.78], 6)
+    outer_deviation, inner_deviation = (relative[WINDOW_GRID == volts][0] for volts in (outer, inner))
+    assert inner_deviation < BAND < outer_deviation
+    expected = inner + (BAND - inner_deviation) / (outer_deviation - inner_deviation) * (outer - inner)
+    edge, found = edges(WINDOW_GRID, currents, polarity)
+    assert edge == pytest.approx(expected, abs=1e-9)
+    assert abs(found - 0.4137) < 0.01
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("deviation, inside", [(BAND * 0.99, True), (BAND * 1.01, False)])
+def test_one_step_just_inside_or_just_past_the_band(polarity, deviation, inside):
+    # every point from 0.3 V of headroom to the rail is off by deviation
+    headroom = WINDOW_GRID if polarity == "n" else np.round(VDD - WINDOW_GRID, 6)
+    currents = CURRENT * np.where(headroom <= 0.3, 1 - deviation, 1.0)
+    edge, found = edges(WINDOW_GRID, currents, polarity)
+    expected = 0.0 if inside else 0.31 - 0.01 * BAND / deviation
+    assert found == pytest.approx(expected, abs=1e-9)
+    assert edge == pytest.approx(edge_at(expected, polarity), abs=1e-9)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("start", [0.0, 0.2])
+def test_sweep_that_never_leaves_the_band_ends_at_the_sweep(polarity, start):
+    voltages = WINDOW_GRID[(WINDOW_GRID >= start) & (WINDOW_GRID <= VDD - start)]
+    edge, headroom = edges(voltages, np.full(len(voltages), CURRENT), polarity)
+    assert edge == pytest.approx(start if polarity == "n" else VDD - start, abs=1e-12)
+    assert headroom == pytest.approx(start, abs=1e-12)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("near, far", [(1.05, 1.02), (1.02, 1.05)], ids=["larger_near", "larger_far"])
+def test_excursion_nearest_mid_supply_sets_the_edge(polarity, near, far):
+    # out of band at 0.45 V and 0.30 V of headroom and back in band between and beyond
+    headroom = WINDOW_GRID if polarity == "n" else np.round(VDD - WINDOW_GRID, 6)
+    currents = np.full(len(WINDOW_GRID), CURRENT)
+    currents[headroom == 0.45] *= near
+    currents[headroom == 0.3] *= far
+    found = edges(WINDOW_GRID, currents, polarity)[1]
+    assert found == pytest.approx(0.46 - 0.01 * BAND / (near - 1), abs=1e-9)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_far_edge_leaves_the_window_alone(polarity):
+    # a knee toward the other rail, as the bench's ideal source gives none but a real one would
+    other = "p" if polarity == "n" else "n"
+    currents = knee(edge_at(HEADROOM, polarity), polarity) * knee(edge_at(0.2, other), other) / CURRENT
+    assert edges(WINDOW_GRID, currents, polarity) == pytest.approx((edge_at(HEADROOM, polarity), HEADROOM))
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_current_through_zero_at_the_rail_reads(polarity):
+    # -0.25 nA at the rail, as cascode_hand's schematic run at tt writes for the nmos stack
+    currents = knee(edge_at(HEADROOM, polarity), polarity)
+    currents[0 if polarity == "n" else -1] = -2.5e-10
+    assert edges(WINDOW_GRID, currents, polarity) == pytest.approx((edge_at(HEADROOM, polarity), HEADROOM))
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("reach, fails", [(0.05, True), (0.06, False), (0.0, True), (-0.1, True)])
+def test_window_must_reach_past_mid_supply(polarity, reach, fails):
+    # the sweep runs from the cell's own rail to reach past VDD/2
+    end = 0.6 + reach if polarity == "n" else 0.6 - reach
+    voltages = WINDOW_GRID[WINDOW_GRID <= end + 1e-9] if polarity == "n" else WINDOW_GRID[WINDOW_GRID >= end - 1e-9]
+    with outcome(fails, "does not reach past"):
+        edges(voltages, knee(edge_at(HEADROOM, polarity), polarity, voltages), polarity)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("current", [0.0, -CURRENT])
+def test_window_without_current_at_mid_supply_fails(polarity, current):
+    with pytest.raises(TableError, match="not in the cell's own direction"):
+        edges(WINDOW_GRID, np.full(len(WINDOW_GRID), current), polarity)
 
 
 # bad tables
@@ -198,18 +313,23 @@ def test_garbled_table_fails(text):
         read_table(text)
 
 
+def garbled(good, column="sink"):
+    other = "source" if column == "sink" else "sink"
+    return {
+        "empty": "",
+        "other_column": good.replace(column, other),
+        "no_header": good.split("\n", 1)[1],
+        "word": good.replace(" 6.0000000000e-01 ", " six ", 1),
+        "three_columns": good.replace(" 6.0000000000e-01 ", " 6.0000000000e-01 1e-6 ", 1),
+        "nan": good.replace(" 9.2000000000e-05 ", " nan ", 1),
+        "NaN": good.replace(" 9.2000000000e-05 ", " NaN ", 1),
+        "inf": good.replace(" 9.2000000000e-05 ", " inf ", 1),
+        "garbage": good + "garbage\n",
+    }
+
+
 GOOD = sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0))
-GARBLED = {
-    "empty": "",
-    "other_column": GOOD.replace("sink", "source"),
-    "no_header": GOOD.split("\n", 1)[1],
-    "word": GOOD.replace(" 6.0000000000e-01 ", " six ", 1),
-    "three_columns": GOOD.replace(" 6.0000000000e-01 ", " 6.0000000000e-01 1e-6 ", 1),
-    "nan": GOOD.replace(" 9.2000000000e-05 ", " nan ", 1),
-    "NaN": GOOD.replace(" 9.2000000000e-05 ", " NaN ", 1),
-    "inf": GOOD.replace(" 9.2000000000e-05 ", " inf ", 1),
-    "garbage": GOOD + "garbage\n",
-}
+GARBLED = garbled(GOOD)
 
 
 def test_good_sweep_reads():
@@ -240,6 +360,22 @@ def test_unordered_sweep_fails(order):
         stack_sweep(voltages, line(voltages, OUT, 400.0))
 
 
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("name", ["descending", *GARBLED])
+def test_garbled_window_fails_the_folder(tmp_path, polarity, name):
+    write_tables(tmp_path)
+    good = texts(polarity)[3]
+    if name == "descending":
+        lines = good.splitlines()
+        text = "\n".join(lines[:1] + lines[:0:-1]) + "\n"
+    else:
+        text = garbled(good, COLUMNS[polarity])[name]
+    assert text != good
+    (tmp_path / f"window_{polarity}.txt").write_text(text)
+    with pytest.raises(TableError, match=f"window_{polarity}.txt: window: "):
+        folder_figures(tmp_path)
+
+
 # the post script over a folder
 
 def test_main_prints_both_stacks(tmp_path, capsys):
@@ -252,6 +388,9 @@ def test_main_prints_both_stacks(tmp_path, capsys):
     assert gains == pytest.approx([20.0, 15.0], rel=1e-4)
     assert re.search(r"(?m)^rout_p_kohm = 300$", output)
     assert re.search(r"(?m)^ro_lower_n_kohm = 20$", output)
+    assert re.findall(r"(?m)^(window|headroom)_([np])_v = (\S+)$", output) == [
+        ("window", "n", "0.43"), ("headroom", "n", "0.43"), ("window", "p", "0.77"), ("headroom", "p", "0.43")]
+    assert "window_low" not in output and "window_high" not in output
 
 
 @pytest.mark.parametrize("first, second", [("n", "p"), ("p", "n")])
@@ -262,7 +401,7 @@ def test_either_stack_failing_fails_the_folder(tmp_path, first, second):
         folder_figures(tmp_path)
 
 
-@pytest.mark.parametrize("name", [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower")
+@pytest.mark.parametrize("name", [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower", "window")
                                   for polarity in "np"])
 def test_missing_file_fails(tmp_path, name):
     write_tables(tmp_path)
@@ -294,6 +433,7 @@ def test_unknown_cell_fails(tmp_path):
     ("lower_p.txt", (" 9.2000000000e-05 ", " 9.2e-05x "), "cannot read"),
     ("cascode_n.txt", ("mid 0.32", "mid"), "cannot read"),
     ("cascode_p.txt", ("cell cascode_p", "cell cascode_nokit"), "unknown cell"),
+    ("window_n.txt", (" 9.2000000000e-05 ", " 9.2e-05x "), "cannot read"),
 ])
 def test_post_script_exits_non_zero(tmp_path, name, garble, says):
     write_tables(tmp_path)

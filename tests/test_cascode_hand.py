@@ -27,7 +27,7 @@ def test_roles_hold_both_devices_and_no_dummy(run, instance):
 
 
 @pytest.mark.parametrize("instance", CELLS)
-@pytest.mark.parametrize("name", ["rout_gain", "rout_{}_kohm", "ro_lower_{}_kohm"])
+@pytest.mark.parametrize("name", ["rout_gain", "rout_{}_kohm", "ro_lower_{}_kohm", "headroom_{}_v"])
 def test_hand_and_simulation_agree(run, instance, name):
     parts, results = run
     name = name.format(CELLS[instance].polarity)
@@ -48,7 +48,8 @@ def test_table_names_every_term(run):
     parts, results = run
     text = table(results)
     for term in ["gm_up", "gmb_up", "gds_up", "ro_up", "ro_low", "gm_up ro_up", "(gm_up + gmb_up) ro_up",
-                 "rout_gain", "rout_n_kohm", "rout_p_kohm", "ro_lower_n_kohm", "ro_lower_p_kohm"]:
+                 "rout_gain", "rout_n_kohm", "rout_p_kohm", "ro_lower_n_kohm", "ro_lower_p_kohm",
+                 "headroom_n_v", "headroom_p_v"]:
         assert f"\n{term} " in text
     assert not outside(results)
 
@@ -141,17 +142,21 @@ DEVICE = {
 NODES = {"xn": {"mid_n": 0.32, "out_n": 0.6, "vss": 0.0}, "xp": {"mid_p": 0.885, "out_p": 0.6, "vdd": 1.2}}
 # ro 20 kohm each: 1 + 1 + 0.9 mS * 20 kohm
 GAIN = 20.0
+# vdss 0.23 V + 0.2 V
+HEADROOM = 0.43
 
 
-def made_up(folder, scale=1.0):
+def made_up(folder, scale=1.0, vdss=1.0, headroom=HEADROOM):
+    """Operating point and bench tables, with every vdss times vdss and both stacks' window at headroom."""
     lines = []
     for instance, params in CELLS.items():
         lines += [f"{node} = {value}" for node, value in NODES[instance].items()]
         for part, names in PARTS.items():
-            lines += [f"{probe(instance, params.polarity, name, quantity)} = {value}"
+            lines += [f"{probe(instance, params.polarity, name, quantity)} = "
+                      f"{value * vdss if quantity == 'vdss' else value}"
                       for name in names for quantity, value in DEVICE[part].items()]
     (folder / "op.txt").write_text("\n".join(lines) + "\n")
-    write_tables(folder, rout={"n": 400.0 / scale, "p": 400.0 / scale})
+    write_tables(folder, rout={"n": 400.0 / scale, "p": 400.0 / scale}, headroom={"n": headroom, "p": headroom})
     return {instance: PARTS for instance in CELLS}
 
 
@@ -168,6 +173,7 @@ def test_hand_formula_on_a_made_up_point(tmp_path):
         assert compared["rout_gain"][1:] == pytest.approx((GAIN, GAIN), rel=1e-6)
         assert compared[f"rout_{params.polarity}_kohm"][1:] == pytest.approx((400.0, 400.0), rel=1e-6)
         assert compared[f"ro_lower_{params.polarity}_kohm"][1:] == pytest.approx((20.0, 20.0), rel=1e-6)
+        assert compared[f"headroom_{params.polarity}_v"][1:] == pytest.approx((HEADROOM, HEADROOM), abs=1e-9)
 
 
 @pytest.mark.parametrize("scale, inside", [
@@ -175,6 +181,21 @@ def test_hand_formula_on_a_made_up_point(tmp_path):
 def test_gain_band_edges_and_a_factor_of_two(tmp_path, scale, inside):
     results = hand(tmp_path, made_up(tmp_path, scale=scale))
     misses = [miss for miss in outside(results) if "rout_gain" in miss]
+    assert (not misses) is inside
+    assert len(misses) in (0, 2)
+
+
+@pytest.mark.parametrize("vdss, headroom, inside", [
+    (1.499, HEADROOM, True), (1.501, HEADROOM, False), (0.671, HEADROOM, True), (0.669, HEADROOM, False),
+    (2.0, HEADROOM, False), (0.5, HEADROOM, False), (1.0, HEADROOM / 2, False)],
+    ids=["hand_high_inside", "hand_high_past", "hand_low_inside", "hand_low_past", "hand_double", "hand_half",
+         "window_half"])
+def test_headroom_band_edges_and_a_factor_of_two(tmp_path, vdss, headroom, inside):
+    results = hand(tmp_path, made_up(tmp_path, vdss=vdss, headroom=headroom))
+    for params in CELLS.values():
+        kind, hand_value, simulated = results[params.name]["compared"][f"headroom_{params.polarity}_v"]
+        assert (hand_value, simulated) == pytest.approx((HEADROOM * vdss, headroom), abs=1e-9)
+    misses = [miss for miss in outside(results) if "headroom" in miss]
     assert (not misses) is inside
     assert len(misses) in (0, 2)
 
@@ -202,6 +223,7 @@ def test_missing_or_garbled_operating_point_fails(tmp_path, old, new, says):
     ("op.txt", "no op.txt"),
     ("stack_n.txt", "bench tables: stack_n.txt"),
     ("lower_p.txt", "bench tables: lower_p.txt"),
+    ("window_n.txt", "bench tables: window_n.txt"),
 ])
 def test_missing_file_fails(tmp_path, name, says):
     parts = made_up(tmp_path)
@@ -210,7 +232,7 @@ def test_missing_file_fails(tmp_path, name, says):
         hand(tmp_path, parts)
 
 
-@pytest.mark.parametrize("name", ["stack_n.txt", "lower_p.txt"])
+@pytest.mark.parametrize("name", ["stack_n.txt", "lower_p.txt", "window_p.txt"])
 def test_garbled_bench_table_fails(tmp_path, name):
     parts = made_up(tmp_path)
     path = tmp_path / name

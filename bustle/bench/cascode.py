@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bustle.bench.mirror import compliance
 from bustle.bench.tables import TableError, finite, read_sweep
 from bustle.params import lookup
 
@@ -37,8 +38,8 @@ def read_table(text):
     return values
 
 
-def ordered_sweep(text, column, centre):
-    """A wrdata sweep as written by one dc run: ascending, long enough, and reaching both sides of its centre."""
+def ascending_sweep(text, column):
+    """A wrdata sweep whose rows are in ascending order, as one dc run writes them."""
     voltages, currents = read_sweep(text, column)
 
     # read_sweep sorts, so the order is checked on the rows as written
@@ -46,7 +47,12 @@ def ordered_sweep(text, column, centre):
     written = [float(line.split()[0]) for line in lines[1:]]
     if written != sorted(written):
         raise TableError("sweep is not in ascending order")
+    return voltages, currents
 
+
+def ordered_sweep(text, column, centre):
+    """A wrdata sweep as written by one dc run: ascending, long enough, and reaching both sides of its centre."""
+    voltages, currents = ascending_sweep(text, column)
     if len(voltages) < MIN_POINTS:
         raise TableError(f"sweep has {len(voltages)} points, fewer than {MIN_POINTS}")
     if not voltages[0] < centre - CENTRE_TOLERANCE or not voltages[-1] > centre + CENTRE_TOLERANCE:
@@ -69,7 +75,19 @@ def conductance(voltages, currents, polarity):
     return slope
 
 
-def cell_figures(table_text, stack_text, lower_text, polarity=None):
+def window(text, column, vdd, polarity):
+    """Edge of the output window toward the cell's own rail, and its headroom from that rail (V)."""
+    voltages, currents = ascending_sweep(text, column)
+
+    # the current falls to zero and below at the rail, so only the mid-supply point must be positive;
+    # the far edge is set by the bench's ideal source and is left out
+    edges = compliance(voltages, currents, vdd, polarity)
+    if polarity == "n":
+        return edges["window_low"], edges["window_low"]
+    return edges["window_high"], vdd - edges["window_high"]
+
+
+def cell_figures(table_text, stack_text, lower_text, window_text, polarity=None):
     table = read_table(table_text)
     params = lookup(table["cell"])
     if polarity not in (None, params.polarity):
@@ -88,6 +106,10 @@ def cell_figures(table_text, stack_text, lower_text, polarity=None):
         lower_conductance = conductance(*lower, polarity)
     except TableError as error:
         raise TableError(f"lower device: {error}") from error
+    try:
+        edge, headroom = window(window_text, column, table["vdd"], polarity)
+    except TableError as error:
+        raise TableError(f"window: {error}") from error
 
     # both must carry the same current, or the lone device is not at the stack's bias
     stack_current = float(np.interp(table["out"], *stack))
@@ -102,6 +124,8 @@ def cell_figures(table_text, stack_text, lower_text, polarity=None):
         f"ro_lower_{polarity}_kohm": 1e-3 / lower_conductance,
         f"current_{polarity}_ua": 1e6 * stack_current,
         f"mid_{polarity}_v": table["mid"],
+        f"window_{polarity}_v": float(edge),
+        f"headroom_{polarity}_v": float(headroom),
     }
 
 
@@ -110,7 +134,7 @@ def folder_figures(folder):
     folder = Path(folder)
     results = {}
     for polarity in POLARITIES:
-        names = [f"cascode_{polarity}.txt", f"stack_{polarity}.txt", f"lower_{polarity}.txt"]
+        names = [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower", "window")]
         missing = [name for name in names if not (folder / name).is_file()]
         if missing:
             raise TableError(f"{', '.join(missing)} missing from {folder}")

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "cascode.sp"
 NETLISTS = ROOT / "build" / "netlist"
 CELLS = {"xn": CASCODE_N, "xp": CASCODE_P}
-OUTPUTS = ["op.txt"] + [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower") for polarity in "np"]
+OUTPUTS = ["op.txt"] + [f"{kind}_{polarity}.txt" for kind in ("cascode", "stack", "lower", "window")
+                      for polarity in "np"]
 
 
 def roles(params, devices):
@@ -128,6 +129,8 @@ def hand(folder, parts):
         gain = 1 + ro_upper / ro_lower + boost
         mid, out, rail = (voltage(values, node) for node in (f"mid_{polarity}", f"out_{polarity}", params.rail))
         bench = simulated[params.name]
+        vdss_upper = upper["vdss"] / len(parts[instance]["upper"])
+        vdss_lower = lower["vdss"] / len(parts[instance]["lower"])
         results[params.name] = {
             "terms": {
                 "gm_up (uS)": 1e6 * upper["gm"],
@@ -140,9 +143,9 @@ def hand(folder, parts):
                 "ids_up (uA)": 1e6 * upper["ids"],
                 "ids_low (uA)": 1e6 * lower["ids"],
                 "vds_up (V)": abs(out - mid),
-                "vdss_up (V)": upper["vdss"] / len(parts[instance]["upper"]),
+                "vdss_up (V)": vdss_upper,
                 "vds_low (V)": abs(mid - rail),
-                "vdss_low (V)": lower["vdss"] / len(parts[instance]["lower"]),
+                "vdss_low (V)": vdss_lower,
                 "ro_up/ro_low": ro_upper / ro_lower,
                 "(gm_up + gmb_up) ro_up": boost,
                 "gm_up ro_up": upper["gm"] * ro_upper,
@@ -152,6 +155,9 @@ def hand(folder, parts):
                 "rout_gain": ("rout", gain, bench["rout_gain"]),
                 f"rout_{polarity}_kohm": ("rout", 1e-3 * gain * ro_lower, bench[f"rout_{polarity}_kohm"]),
                 f"ro_lower_{polarity}_kohm": ("rout", 1e-3 * ro_lower, bench[f"ro_lower_{polarity}_kohm"]),
+                # a ratio band, not vdss_low + vdss_up up to 0.25 V above it, because the 1 % edge can lie
+                # below that sum (7 mV below for the nmos stack in this script's run at tt on the schematics)
+                f"headroom_{polarity}_v": ("headroom", vdss_lower + vdss_upper, bench[f"headroom_{polarity}_v"]),
             },
         }
     return results
