@@ -1,5 +1,5 @@
 cascode stacks on the trim mirror's bias, output resistance of each stack and of its lower device alone
-.param ibias=100u vcascode=0.3
+.param ibias=100u vcascode=0.25
 
 vdd vdd 0 {vdd}
 vss vss 0 0

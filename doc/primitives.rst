@@ -582,7 +582,7 @@ The cascode stack is a current source or sink of high output resistance for the 
 
 where 1 is the lower device and 2 the cascode. The specification's stretch row holds Rout / ro1 to at least 10 at every corner.
 
-The lower device has the finger of the trim mirror's units (1.25 / 0.5 um in the NMOS cell, 2.5 / 0.5 um in the PMOS cell), so the stack can hang on the trim mirror's ``gate`` line and copy its reference. With four fingers against the mirror's two reference fingers it copies twice the 50 uA reference, 100 uA at equal drain voltages. The cascode is wider than the lower device at the same L of 0.5 um, so its VGS is smaller and ``mid`` sits about 0.3 V from the rail when the cascode gate is 0.3 V beyond the lower gate. At L of 0.5 um the lv devices have an intrinsic gain near 20, which sets the figure. ``mid`` is a port, so a low-voltage cascode mirror can sense it and a bench can force it.
+The lower device has the finger of the trim mirror's units (1.25 / 0.5 um in the NMOS cell, 2.5 / 0.5 um in the PMOS cell), so the stack can hang on the trim mirror's ``gate`` line and copy its reference. With four fingers against the mirror's two reference fingers it copies twice the 50 uA reference, 100 uA at equal drain voltages. The cascode is wider than the lower device at the same L of 0.5 um, so its VGS is smaller, and ``mid`` sits 0.27 to 0.29 V from the rail when the cascode gate is 0.25 V beyond the lower gate. At L of 0.5 um the lv devices have an intrinsic gain near 20, which sets the figure. ``mid`` is a port, so a low-voltage cascode mirror can sense it and a bench can force it.
 
 .. list-table:: Signed-off stacks (W of one finger / L in um)
    :header-rows: 1
@@ -624,7 +624,7 @@ The stack is drawn in the pair's two-row form by the same script (``bustle/layou
 Results
 ~~~~~~~
 
-The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/bench/cascode.py``) biases each stack from a diode like the trim mirror's and compares the output resistance of the stack with that of its lower device alone at the same current and drain voltage. Both slopes are least-squares fits over the whole sweep. The post script fails on a sweep that is short, unordered or does not straddle its centre, on a current against the cell's direction or a slope that is not positive, and when the lone lower device's current differs from the stack's by more than 1 %, which would mean that it is not at the stack's bias.
+The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/bench/cascode.py``) biases each stack from a diode like the trim mirror's and compares the output resistance of the stack with that of its lower device alone at the same current and drain voltage. Both slopes are least-squares fits over their sweeps. A third sweep takes ``out`` over the whole supply for the output window, whose edge is the ``out`` at which the current leaves a 1 % band around its value at VDD/2, walking from mid-supply toward the cell's own rail, as in the trim mirror's bench. The post script fails on a sweep that is short, unordered or does not straddle its centre, on a current against the cell's direction or a slope that is not positive, and when the lone lower device's current differs from the stack's by more than 1 %, which would mean that it is not at the stack's bias.
 
 .. list-table:: Bias of the ``cascode`` bench
    :header-rows: 1
@@ -636,86 +636,112 @@ The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/benc
      - diode ``sg13_lv_nmos`` w=5u l=0.5u ng=4, fed with 100 uA
      - diode ``sg13_lv_pmos`` w=10u l=0.5u ng=4, fed with 100 uA
    * - ``cascode_gate``
-     - lower gate + 0.3 V
-     - lower gate - 0.3 V
-   * - ``out``
+     - lower gate + 0.25 V
+     - lower gate - 0.25 V
+   * - ``out`` for Rout
      - VDD/2, swept by +-50 mV in 10 mV steps
      - VDD/2, swept by +-50 mV in 10 mV steps
    * - lower device alone
      - a second instance with ``cascode_gate`` on ``vss`` and ``out`` tied to ``mid``, ``mid`` forced to the stack's ``mid`` +-10 mV in 2 mV steps
      - the same with ``cascode_gate`` on ``vdd``
+   * - ``out`` for the window
+     - 0 to VDD in 10 mV steps
+     - 0 to VDD in 10 mV steps
 
-.. list-table:: ``rout_gain`` (stack's Rout over the lone lower device's ro)
+The cascode gate's offset from the lower gate was chosen from ngspice runs of the bench on the schematic netlists with the kit's MOS models alone (not kept in the repository). The table gives the stack's Rout in kOhm at ss, 85 C and 1.14 V, where it is lowest, and at tt. At 0.3 V the PMOS stack's two devices do not both fit in the 0.57 V between ``vdd`` and ``out``, and its Rout at the slow corner falls to 134 kOhm (a ``rout_gain`` of 8.0). At 0.2 V the PMOS lower device is pressed further under its VDS,sat, and the copied current falls to 87 uA at tt. The bench uses 0.25 V for both stacks.
+
+.. list-table:: Rout (kOhm) against the cascode gate's offset, schematic netlists
    :header-rows: 1
 
-   * - corner
-     - NMOS, extracted
-     - PMOS, extracted
-     - NMOS, schematic
-     - PMOS, schematic
-   * - tt
-     - 18.82
-     - 15.61
-     - 18.85
-     - 15.70
-   * - ss_hot
-     - 14.48
-     - 11.23
-     - 14.54
-     - 11.30
-   * - ff_cold
-     - 22.52
-     - 21.98
-     - 22.55
-     - 22.07
+   * - offset
+     - NMOS, ss 85 C 1.14 V
+     - NMOS, tt
+     - PMOS, ss 85 C 1.14 V
+     - PMOS, tt
+   * - 0.2 V
+     - 239
+     - 341
+     - 184
+     - 320
+   * - 0.25 V
+     - 275
+     - 414
+     - 159
+     - 335
+   * - 0.3 V
+     - 252
+     - 430
+     - 134
+     - 317
 
-The extracted figures are those of the signoff run of this page, and the schematic ones come from ``signoff sim signoff/primitives.toml cascode --schematic --corner NAME``. Both cells pass drc, lvs and pex, with areas of 59.1 um2 (NMOS) and 126.4 um2 (PMOS).
-
-.. list-table:: Other figures of the extracted runs
+.. list-table:: Extracted figures at the specification's corners, from the signoff run of this page
    :header-rows: 1
 
    * - cell, corner
+     - ``rout_gain``
      - Rout (kOhm)
      - ro of the lower device (kOhm)
      - current (uA)
      - ``mid`` (V)
+     - window edge (V)
+     - headroom (V)
    * - NMOS, tt
-     - 431
-     - 22.9
-     - 91.7
-     - 0.319
+     - 21.5
+     - 415
+     - 19.3
+     - 89.8
+     - 0.279
+     - 0.408
+     - 0.408
    * - NMOS, ss_hot
-     - 318
-     - 22.0
-     - 90.9
-     - 0.328
-   * - NMOS, ff_cold
-     - 508
-     - 22.5
-     - 92.4
-     - 0.312
-   * - PMOS, tt
+     - 18.2
      - 315
-     - 20.2
-     - 92.6
-     - 0.885
+     - 17.3
+     - 88.9
+     - 0.288
+     - 0.448
+     - 0.448
+   * - NMOS, ff_cold
+     - 24.5
+     - 498
+     - 20.4
+     - 90.4
+     - 0.271
+     - 0.369
+     - 0.369
+   * - PMOS, tt
+     - 24.8
+     - 333
+     - 13.4
+     - 90.3
+     - 0.923
+     - 0.732
+     - 0.468
    * - PMOS, ss_hot
-     - 194
-     - 17.2
-     - 91.8
-     - 0.880
+     - 18.7
+     - 222
+     - 11.8
+     - 89.3
+     - 0.916
+     - 0.704
+     - 0.496
    * - PMOS, ff_cold
-     - 522
-     - 23.8
-     - 93.3
-     - 0.892
+     - 31.5
+     - 501
+     - 15.9
+     - 91.3
+     - 0.931
+     - 0.769
+     - 0.431
 
-The stacks carry 91 to 94 uA rather than the diode's 100 uA, because the lower device's drain sits about 0.32 V from its rail while the diode's sits at its VGS. The PMOS stack at ss_hot has the least margin over the row's 10. Its two devices share the 0.6 V from ``vdd`` to ``out``, and at tt the hand check below finds 28 mV of VSD above VDS,sat on the cascode and 17 mV on the lower device. The lower device's VDS,sat is fixed by the trim mirror's unit, whose gate line the stack shares, so a wider cascode only moves the shortage to it. An ngspice run of the bench on the schematic netlists with a cascode finger of 8 um instead of 4 um (the kit's ss models at 85 C, and tt at 27 C, not kept in the repository) gave 8.8 and 14.1. With ``out`` lower than mid-supply the PMOS stack has more room.
+The row ``cascode_gain_crossings`` of ``signoff/primitives.toml`` runs the bench again at -40 and 85 C and at 1.14 and 1.26 V at each corner. Its lowest ``rout_gain`` is 13.6, for the PMOS stack at ss_hot, 85 C and 1.14 V, where its Rout is 158 kOhm and its headroom 0.487 V. The NMOS stack's lowest there is 16.0 (274 kOhm). The stacks need the most headroom, 0.503 V (PMOS) and 0.456 V (NMOS), at the slow corner's 85 C and 1.26 V. Both cells pass drc, lvs and pex, with areas of 59.1 um2 (NMOS) and 126.4 um2 (PMOS).
+
+The stacks carry 88 to 92 uA rather than the diode's 100 uA, because the lower device's drain sits 0.27 to 0.29 V from its rail while the diode's sits at its VGS. At tt the PMOS lower device sits 20 mV under its VDS,sat (0.277 against 0.297 V in the hand check below), so its ro is 13.5 kOhm, where the NMOS one at 45 mV above has 19.3 kOhm, and part of the PMOS stack's higher ``rout_gain`` comes from that smaller ro. Its VDS,sat is fixed by the trim mirror's unit, whose gate line the stack shares. With ``out`` nearer ``vss`` than mid-supply the PMOS stack has more room, and its window edge is the highest ``out`` it serves.
 
 Hand check
 ~~~~~~~~~~
 
-``python -m bustle.bench.cascode_hand`` runs ``benches/cascode.sp`` on the schematic netlists at tt, 27 C and 1.2 V with op probes on every device of both stacks, and ``tests/test_cascode_hand.py`` holds each compared figure to 0.8 to 1.25 of the sweep of the same run, so a factor of 2 fails it. The upper and the lower devices are found from their nets and summed over their fingers, and the hand gain is the formula of the design section.
+``python -m bustle.bench.cascode_hand`` runs ``benches/cascode.sp`` on the schematic netlists at tt, 27 C and 1.2 V with op probes on every device of both stacks, and ``tests/test_cascode_hand.py`` holds Rout, ro and ``rout_gain`` to 0.8 to 1.25 of the sweeps of the same run, and the headroom to 0.67 to 1.5 of the window edge, as the trim mirror's hand check does, so a factor of 2 fails it. The upper and the lower devices are found from their nets and summed over their fingers, and the hand gain is the formula of the design section. The hand headroom is the sum of the two devices' VDS,sat.
 
 .. list-table:: Hand figures against the same run's sweeps
    :header-rows: 1
@@ -724,34 +750,37 @@ Hand check
      - NMOS
      - PMOS
    * - gm_up, gmb_up, gds_up (uS)
-     - 846, 98.0, 54.6
-     - 603, 104, 48.4
+     - 841, 98.7, 48.1
+     - 610, 106, 31.8
    * - ro_up, ro_low (kOhm)
-     - 18.3, 22.8
-     - 20.7, 20.3
+     - 20.8, 19.3
+     - 31.4, 13.5
    * - VDS and VDS,sat of the cascode (V)
-     - 0.281, 0.202
-     - 0.285, 0.257
+     - 0.321, 0.199
+     - 0.323, 0.252
    * - VDS and VDS,sat of the lower device (V)
-     - 0.320, 0.234
-     - 0.315, 0.298
+     - 0.279, 0.234
+     - 0.277, 0.297
    * - gm_up ro_up
-     - 15.5
-     - 12.5
+     - 17.5
+     - 19.2
    * - (gm_up + gmb_up) ro_up
-     - 17.3
-     - 14.6
+     - 19.5
+     - 22.5
    * - rout_gain, hand and sweep
-     - 19.11 and 18.85 (1.014)
-     - 16.61 and 15.70 (1.058)
+     - 21.6 and 21.5 (1.004)
+     - 25.8 and 24.8 (1.040)
    * - Rout, hand and sweep (kOhm)
-     - 436 and 430 (1.014)
-     - 337 and 317 (1.061)
+     - 416 and 414 (1.005)
+     - 349 and 335 (1.042)
    * - ro of the lower device, hand and sweep (kOhm)
-     - 22.8 and 22.8 (1.000)
-     - 20.3 and 20.2 (1.003)
+     - 19.27 and 19.26 (1.001)
+     - 13.53 and 13.49 (1.002)
+   * - headroom, VDS,sat sum and window edge (V)
+     - 0.433 and 0.407 (1.063)
+     - 0.549 and 0.467 (1.177)
 
-The body effect adds 11 % (NMOS) and 17 % (PMOS) to the cascode's gm ro, and ro_up / ro_low adds about one. The PMOS hand figure lies 6 % high because the sweep's fit over +-50 mV includes the cascode's approach to triode at the high end of ``out``. The arithmetic of the post script is checked on made-up tables in ``tests/test_cascode_bench.py``.
+The body effect adds 12 % (NMOS) and 17 % (PMOS) to the cascode's gm ro, and ro_up / ro_low adds 1.1 (NMOS) and 2.3 (PMOS). The PMOS headroom lies 18 % under the VDS,sat sum, because its lower device already works under its VDS,sat at VDD/2 and the 1 % edge comes only when both devices are squeezed. The arithmetic of the post script is checked on made-up tables in ``tests/test_cascode_bench.py``.
 
 Ring and dummy check
 --------------------
