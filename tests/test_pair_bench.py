@@ -293,24 +293,22 @@ def test_deck_names_the_registered_cells():
 
 
 def simulate(folder, shift=0.0):
-    """Bench deck at tt on the schematic netlists, with shift (V) in series with each inp gate.
-
-    The mirror hand check's runner assembles and runs it, with its device roles and probes left out.
-    """
+    """Bench deck at tt on the schematic netlists, with shift (V) in series with each inp gate."""
     deck = DECK.read_text()
     for polarity in ["n", "p"]:
         instance = f"\nx{polarity} inp_{polarity} "
         assert deck.count(instance) == 1
         deck = deck.replace(instance, f"\nvshift_{polarity} inp_shift_{polarity} inp_{polarity} {shift}"
                                       f"{instance.replace('inp_', 'inp_shift_')}")
+    header = [f".lib {handcheck.kit() / 'models' / 'cornerMOSlv.lib'} mos_tt", f".temp {handcheck.TEMP}",
+              f".param vdd={handcheck.VDD}"]
+    for params in (PAIR_N, PAIR_P):
+        netlist = handcheck.NETLISTS / f"{params.name}.spice"
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} is absent, run make build first")
+        header.append(f".include {netlist}")
     folder.mkdir(parents=True)
-    (folder / "pair.sp").write_text(deck)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(handcheck, "DECK", folder / "pair.sp")
-        patch.setattr(handcheck, "CELLS", {"xn": PAIR_N, "xp": PAIR_P})
-        patch.setattr(handcheck, "roles", lambda params, devices: {})
-        patch.setattr(handcheck, "probes", lambda parts: "")
-        handcheck.simulate(folder)
+    handcheck.run_deck(folder, deck, header)
     return {polarity: cell_figures((folder / f"pair_{polarity}.txt").read_text())[1] for polarity in ["n", "p"]}
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from bustle.bench.mirror import compliance
-from bustle.bench.tables import TableError, finite, read_sweep
+from bustle.bench.tables import TableError, finite, headroom_slope, read_sweep
 from bustle.params import lookup
 
 KEYS = ("cell", "vdd", "out", "mid")
@@ -63,13 +63,8 @@ def ordered_sweep(text, column, centre):
 
 
 def conductance(voltages, currents, polarity):
-    """Least-squares slope of the current against the headroom from the cell's own rail (A/V)."""
-    headroom = voltages if polarity == "n" else -voltages
-    headroom = headroom - headroom.mean()
-
-    # relative to one point, so that a flat table gives a slope of exactly zero
-    change = currents - currents[0]
-    slope = float(np.sum(headroom * (change - change.mean())) / np.sum(headroom ** 2))
+    """Slope of the current against the headroom from the cell's own rail (A/V), which must be positive."""
+    slope = headroom_slope(voltages, currents, polarity)
     if slope <= 0:
         raise TableError(f"slope {slope:g} A/V is not positive")
     return slope

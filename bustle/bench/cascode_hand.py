@@ -1,12 +1,10 @@
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from bustle.bench.cascode import TableError, folder_figures
 from bustle.bench.handcheck import (QUANTITIES, TEMP, VDD, HandCheckError, instances, kit, outside, probe, read_op,
-                                    table)
+                                    run_deck, table)
 from bustle.params import CASCODE_N, CASCODE_P
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,18 +73,8 @@ def simulate(folder):
             raise HandCheckError(f"{DECK.name} has no stack {instance} of {params.name}")
         parts[instance] = roles(params, instances(netlist.read_text(), params.name))
         lines.append(f".include {netlist}")
-    title, body = with_probes(deck).split("\n", 1)
-    (folder / "run.sp").write_text("\n".join([title, *lines, body]))
     (folder / "probes.sp").write_text(probes(parts))
-    shutil.copy(kit() / ".spiceinit", folder / ".spiceinit")
-
-    log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK_ROOT": str(kit().parents[2]), "PDK": "ihp-sg13g2"})
-    text = log.stdout + log.stderr
-    (folder / "run.log").write_text(text)
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if log.returncode or errors or "aborted" in text.lower():
-        raise HandCheckError(f"ngspice failed in {folder} (exit {log.returncode}): {' '.join(errors[:3])}")
+    run_deck(folder, with_probes(deck), lines)
     return parts
 
 

@@ -141,6 +141,12 @@ def simulate(folder):
         parts[instance] = roles(params, instances(netlist.read_text(), params.name))
         header.append(f".include {netlist}")
     (folder / "probes.sp").write_text(probes(parts))
+    run_deck(folder, deck, header)
+    return parts
+
+
+def run_deck(folder, deck, header):
+    """Run a bench deck in folder with header lines after its title; any ngspice error fails the run."""
     shutil.copy(kit() / ".spiceinit", folder / ".spiceinit")
     title, body = deck.split("\n", 1)
     (folder / "run.sp").write_text("\n".join([title, *header, body]))
@@ -153,7 +159,6 @@ def simulate(folder):
               if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
     if result.returncode != 0 or errors:
         raise HandCheckError(f"ngspice failed in {folder} (exit {result.returncode}): {' '.join(errors[:3])}")
-    return parts
 
 
 def hand(folder, parts):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bustle.bench.tables import TableError, finite, read_sweep
+from bustle.bench.tables import TableError, finite, headroom_slope, read_sweep
 from bustle.params import lookup
 
 BAND = 0.01
@@ -97,13 +97,7 @@ def compliance(voltages, currents, vdd, polarity):
     low = edge(voltages, deviation, middle, -1)
     high = edge(voltages, deviation, middle, +1)
 
-    # headroom from the cell's own rail
-    headroom = voltages[span] if polarity == "n" else vdd - voltages[span]
-    headroom = headroom - headroom.mean()
-
-    # relative to one point, so that a flat table gives a slope of exactly zero
-    change = currents[span] - currents[span][0]
-    slope = np.sum(headroom * (change - change.mean())) / np.sum(headroom ** 2)
+    slope = headroom_slope(voltages[span], currents[span], polarity)
     rout = math.inf if slope == 0 else 1e-3 / slope
     return {"middle_current": current_middle, "window_low": low, "window_high": high, "rout": rout}
 

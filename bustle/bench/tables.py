@@ -36,3 +36,14 @@ def read_sweep(text, column):
         points[volts] = amps
     voltages = np.array(sorted(points))
     return voltages, np.array([points[volts] for volts in voltages])
+
+
+
+def headroom_slope(voltages, currents, polarity):
+    """Least-squares slope of a cell's current against the headroom from its own rail (A/V)."""
+    headroom = voltages if polarity == "n" else -voltages
+    headroom = headroom - headroom.mean()
+
+    # relative to one point, so that a flat table gives a slope of exactly zero
+    change = currents - currents[0]
+    return float(np.sum(headroom * (change - change.mean())) / np.sum(headroom ** 2))
