@@ -65,11 +65,14 @@ set low = "$&low"
 set high = "$&high"
 set wr_singlescale
 set wr_vecnames
+* mid is written beside the current, so the lower device's own slope comes from the same instance
 dc vout $low $high 0.01
 let sink = i(vout_n)
-wrdata stack_n.txt sink
+let mid = v(mid_n)
+wrdata stack_n.txt sink mid
 let source = -i(vout_p)
-wrdata stack_p.txt source
+let mid = v(mid_p)
+wrdata stack_p.txt source mid
 
 * lower devices alone, drain swept around the stack's mid
 dc vshift -0.01 0.01 0.002

@@ -278,7 +278,9 @@ An edge at 0 or at VDD is the end of the sweep: the current never left the 1 % b
      - 0.856
      - 64.2
 
-Every binding row holds over the samples with a margin of at least 0.38 LSB on the steps, 106 mV on the window and 42 kOhm on Rout. The full-scale row is a stretch row judged at the corners only, and over mismatch the NMOS full-scale current spreads with a sigma of 2.4 %, so about one sample in 30 can be expected beyond the +-5 % stretch limit (the 30 of this run lay between -4.57 and 4.55 %). The spread is common to every code (code 0 and code 7 move together), so it comes from the reference side. The kit gives lv NMOS a threshold mismatch of 3.9 mV um over the square root of the gate area, so the reference pair of 2 x 1.25 x 0.5 um (1.25 um2) has 3.5 mV of sigma, and at its gm/Id of 7.6 that is 2.7 % of current, which is the spread seen. A larger reference at the same W/L would reduce it as the square root of its area: a reference and units at 2.5/1.0 um fingers would halve it to about 1.3 %, at about 290 um2 more of mirror rows. The PMOS reference has 2.2 mV um and twice the area, which gives its 0.8 %. The LNA's trim and the self-tuning loop absorb a full-scale error of this size, so the smaller reference is kept.
+Every binding row holds over the samples with a margin of at least 0.38 LSB on the steps, 106 mV on the window and 42 kOhm on Rout.
+
+Three stretch rows judge the full-scale error over the same 30 samples. ``mirror_fullscale_mc`` asks every sample to lie within +-5 % and is met, because the 30 of this run lay between -4.57 and 4.55 %. ``mirror_fullscale_n_3sigma`` and ``mirror_fullscale_p_3sigma`` ask the same of the mean +- 3 sigma of each mirror. The PMOS mirror's is -2.87 to 1.81 % and is met. The NMOS mirror's is -8.01 to 6.30 % (sigma 2.38 %), so it misses, and ``signoff/pending`` lists the miss. About one NMOS sample in 30 can be expected beyond +-5 %, and this draw of 30 holds none. The spread is common to every code (code 0 and code 7 move together), so it comes from the reference side. The kit gives lv NMOS a threshold mismatch of 3.9 mV um over the square root of the gate area, so the reference pair of 2 x 1.25 x 0.5 um (1.25 um2) has 3.5 mV of sigma, and at its gm/Id of 7.6 that is 2.7 % of current, which is the spread seen. A larger reference at the same W/L would reduce it as the square root of its area: a reference and units at 2.5/1.0 um fingers would halve it to about 1.3 %, at about 290 um2 more of mirror rows. The PMOS reference has 2.2 mV um and twice the area, which gives its 0.8 %. The LNA's trim and the self-tuning loop absorb a full-scale error of this size, so the smaller reference is kept.
 
 .. list-table:: Supply and temperature crossings, code 7 at VDD/2 (mA), least window margin and least Rout
    :header-rows: 1
@@ -624,7 +626,11 @@ The stack is drawn in the pair's two-row form by the same script (``bustle/layou
 Results
 ~~~~~~~
 
-The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/bench/cascode.py``) biases each stack from a diode like the trim mirror's and compares the output resistance of the stack with that of its lower device alone at the same current and drain voltage. Both slopes are least-squares fits over their sweeps. A third sweep takes ``out`` over the whole supply for the output window, whose edge is the ``out`` at which the current leaves a 1 % band around its value at VDD/2, walking from mid-supply toward the cell's own rail, as in the trim mirror's bench. The post script fails on a sweep that is short, unordered or does not straddle its centre, on a current against the cell's direction or a slope that is not positive, and when the lone lower device's current differs from the stack's by more than 1 %, which would mean that it is not at the stack's bias.
+The bench ``cascode`` (``benches/cascode.sp`` with the post script ``bustle/bench/cascode.py``) biases each stack from a diode like the trim mirror's and sweeps ``out`` around VDD/2, writing ``mid`` beside the stack's current. The output resistance of the stack is the slope of ``out`` against the current, and that of its lower device is the slope of ``mid`` against the same current: the lower device's gate and source are fixed, so its current moves only with its drain, and the figure comes from the very device of the stack at the stack's bias. ``rout_gain`` is their ratio, which is also how much the cascode divides a change of ``out`` before it reaches ``mid``. Both slopes are least-squares fits over the sweep. A second sweep takes ``out`` over the whole supply for the output window, whose edge is the ``out`` at which the current leaves a 1 % band around its value at VDD/2, walking from mid-supply toward the cell's own rail, as in the trim mirror's bench.
+
+A second instance, with its cascode held off and its drain forced to the stack's ``mid``, gives the lower device alone as a cross-check. It is printed as ``ro_alone`` and ``current_alone`` and judged by no row. Under mismatch it is another device with its own threshold, so its current differs from the stack's: in the 300-sample run below by -6.8 % to +8.2 % for the NMOS stack and -2.4 % to +2.2 % for the PMOS one. An earlier form of the bench took ``rout_gain`` from this instance and failed a run whose two currents lay more than 1 % apart, which 243 of 300 samples did. On the schematic at tt, without mismatch, ``tests/test_cascode_hand.py`` holds the two currents to 0.1 % and the two slopes to 2 % of each other.
+
+The post script fails on a sweep that is short, unordered or does not straddle its centre, on a ``mid`` column that is missing, garbled or does not straddle the bias point's ``mid``, on a current against the cell's direction, and on a slope that is not positive.
 
 .. list-table:: Bias of the ``cascode`` bench
    :header-rows: 1
@@ -718,7 +724,7 @@ The cascode gate's offset from the lower gate was chosen from ngspice runs of th
      - 0.732
      - 0.468
    * - PMOS, ss_hot
-     - 18.7
+     - 18.8
      - 222
      - 11.8
      - 89.3
@@ -734,7 +740,34 @@ The cascode gate's offset from the lower gate was chosen from ngspice runs of th
      - 0.769
      - 0.431
 
-The row ``cascode_gain_crossings`` of ``signoff/primitives.toml`` runs the bench again at -40 and 85 C and at 1.14 and 1.26 V at each corner. Its lowest ``rout_gain`` is 13.6, for the PMOS stack at ss_hot, 85 C and 1.14 V, where its Rout is 158 kOhm and its headroom 0.487 V. The NMOS stack's lowest there is 16.0 (274 kOhm). The stacks need the most headroom, 0.503 V (PMOS) and 0.456 V (NMOS), at the slow corner's 85 C and 1.26 V. Both cells pass drc, lvs and pex, with areas of 59.1 um2 (NMOS) and 126.4 um2 (PMOS).
+The row ``cascode_gain_crossings`` of ``signoff/primitives.toml`` runs the bench again at -40 and 85 C and at 1.14 and 1.26 V at each corner. Its lowest ``rout_gain`` is 13.7, for the PMOS stack at ss_hot, 85 C and 1.14 V, where its Rout is 158 kOhm and its headroom 0.487 V. The NMOS stack's lowest there is 16.1 (274 kOhm). The stacks need the most headroom, 0.503 V (PMOS) and 0.456 V (NMOS), at the slow corner's 85 C and 1.26 V. Both cells pass drc, lvs and pex, with areas of 59.1 um2 (NMOS) and 126.4 um2 (PMOS).
+
+Over mismatch the row ``cascode_gain_mc`` judges 30 samples at tt in every signoff run, and its lowest ``rout_gain`` in the run of this page is 21.3. A longer run, ``signoff sim signoff/primitives.toml cascode --samples 300``, completed all 300 samples and gave the figures below. The ratio moves little, because the cascode's intrinsic gain changes only slowly with its current. Rout follows the lower device's ro, which falls as the current rises, and the current spreads with the lower device's threshold against the diode's.
+
+.. list-table:: 300 mismatch samples at tt, extracted netlists
+   :header-rows: 1
+
+   * - figure
+     - NMOS stack
+     - PMOS stack
+   * - ``rout_gain``, least to greatest
+     - 21.0 to 21.9
+     - 24.2 to 25.5
+   * - ``rout_gain``, mean and sigma
+     - 21.46 and 0.13
+     - 24.84 and 0.26
+   * - Rout (kOhm), least to greatest
+     - 357 to 456
+     - 303 to 354
+   * - current (uA), mean and sigma
+     - 89.8 and 2.37
+     - 90.4 and 0.70
+   * - lone instance's current against the stack's
+     - -6.8 to +8.2 %
+     - -2.4 to +2.2 %
+   * - headroom (V), least to greatest
+     - 0.402 to 0.415
+     - 0.465 to 0.472
 
 The stacks carry 88 to 92 uA rather than the diode's 100 uA, because the lower device's drain sits 0.27 to 0.29 V from its rail while the diode's sits at its VGS. At tt the PMOS lower device sits 20 mV under its VDS,sat (0.277 against 0.297 V in the hand check below), so its ro is 13.5 kOhm, where the NMOS one at 45 mV above has 19.3 kOhm, and part of the PMOS stack's higher ``rout_gain`` comes from that smaller ro. Its VDS,sat is fixed by the trim mirror's unit, whose gate line the stack shares. With ``out`` nearer ``vss`` than mid-supply the PMOS stack has more room, and its window edge is the highest ``out`` it serves.
 

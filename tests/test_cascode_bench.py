@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bustle.bench.cascode import (MATCH, MIN_POINTS, TableError, cell_figures, conductance, folder_figures, main,
+from bustle.bench.cascode import (MIN_POINTS, TableError, cell_figures, conductance, folder_figures, main,
                                   ordered_sweep, read_table, window)
 from bustle.bench.mirror import BAND
 from bustle.params import CASCODE_N, CASCODE_P
@@ -31,9 +31,14 @@ def table(polarity="n", cell=None, vdd="1.2", out=f"{OUT}", mid=None):
     return f"cell {cell}\nvdd {vdd}\nout {out}\nmid {mid}\n"
 
 
-def sweep(voltages, currents, column="sink"):
-    lines = [f" v-sweep           {column}"]
-    lines += [f" {volts: .10e} {amps: .10e} " for volts, amps in zip(voltages, currents)]
+def sweep(voltages, currents, column="sink", mids=None):
+    """A wrdata sweep of one current column, with a mid column beside it where mids are given."""
+    if mids is None:
+        lines = [f" v-sweep           {column}"]
+        lines += [f" {volts: .10e} {amps: .10e} " for volts, amps in zip(voltages, currents)]
+    else:
+        lines = [f" v-sweep           {column}              mid"]
+        lines += [f" {volts: .10e} {amps: .10e} {mid: .10e} " for volts, amps, mid in zip(voltages, currents, mids)]
     return "\n".join(lines) + "\n"
 
 
@@ -53,11 +58,18 @@ def edge_at(headroom, polarity):
     return headroom if polarity == "n" else VDD - headroom
 
 
-def texts(polarity="n", rout=400.0, ro=20.0, lower_current=CURRENT, headroom=HEADROOM):
+def stack_mids(polarity="n", rout=400.0, ro=20.0):
+    """mid along the stack's sweep when the lower device in the stack has ro: it moves by ro / rout of out."""
+    return MIDS[polarity] + (STACK_GRID - OUT) * ro / rout
+
+
+def texts(polarity="n", rout=400.0, ro=20.0, lower_current=CURRENT, headroom=HEADROOM, alone=None):
+    """Tables of one stack; ro is the lower device's in the stack and alone the lone instance's (ro if None)."""
     column = COLUMNS[polarity]
+    alone = ro if alone is None else alone
     return (table(polarity),
-            sweep(STACK_GRID, line(STACK_GRID, OUT, rout, polarity), column),
-            sweep(LOWER_GRID, line(LOWER_GRID, 0.0, ro, polarity, lower_current), column),
+            sweep(STACK_GRID, line(STACK_GRID, OUT, rout, polarity), column, stack_mids(polarity, rout, ro)),
+            sweep(LOWER_GRID, line(LOWER_GRID, 0.0, alone, polarity, lower_current), column),
             sweep(WINDOW_GRID, knee(edge_at(headroom, polarity), polarity), column))
 
 
@@ -93,13 +105,35 @@ def post(*arguments, folder=None):
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_known_slopes_give_their_ratio(polarity):
-    cell, values = cell_figures(*texts(polarity, rout=400.0, ro=20.0))
+    # the lone instance at 25 kOhm and 5 % more current: the ratio comes from the lower device in the stack
+    cell, values = cell_figures(*texts(polarity, rout=400.0, ro=20.0, alone=25.0, lower_current=CURRENT * 1.05))
     assert cell == CELLS[polarity].name
     assert values["rout_gain"] == pytest.approx(20.0, rel=1e-6)
     assert values[f"rout_{polarity}_kohm"] == pytest.approx(400.0, rel=1e-6)
     assert values[f"ro_lower_{polarity}_kohm"] == pytest.approx(20.0, rel=1e-6)
     assert values[f"current_{polarity}_ua"] == pytest.approx(92.0, rel=1e-6)
+    assert values[f"ro_alone_{polarity}_kohm"] == pytest.approx(25.0, rel=1e-6)
+    assert values[f"current_alone_{polarity}_ua"] == pytest.approx(96.6, rel=1e-6)
     assert values[f"mid_{polarity}_v"] == MIDS[polarity]
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("alone", [10.0, 40.0])
+def test_lone_instance_leaves_the_ratio_alone(polarity, alone):
+    # the lone instance's slope at half and twice the stack's lower device, each way round
+    values = cell_figures(*texts(polarity, rout=300.0, ro=20.0, alone=alone))[1]
+    assert values["rout_gain"] == pytest.approx(15.0, rel=1e-6)
+    assert values[f"ro_alone_{polarity}_kohm"] == pytest.approx(alone, rel=1e-6)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("scale", [0.9429, 1.0567], ids=["low", "high"])
+def test_lone_instance_at_a_mismatch_current_still_reads(polarity, scale):
+    # -5.7 % and +5.7 %, the lone device's current against the stack's in the sample that the 300-sample
+    # run of the issue quotes (9.29e-05 against 8.766e-05 A), which the old 1 % match check failed
+    values = cell_figures(*texts(polarity, lower_current=CURRENT * scale))[1]
+    assert values["rout_gain"] == pytest.approx(20.0, rel=1e-6)
+    assert values[f"current_alone_{polarity}_ua"] == pytest.approx(92.0 * scale, rel=1e-6)
 
 
 def test_slope_is_fitted_over_the_whole_sweep():
@@ -145,8 +179,38 @@ def test_sweep_must_straddle_its_centre(voltages, fails):
 def test_lower_sweep_straddles_zero_offset():
     stack, lower, edges = texts("n")[1:]
     half = sweep(LOWER_GRID[LOWER_GRID >= 0], line(LOWER_GRID[LOWER_GRID >= 0], 0.0, 20.0))
-    with pytest.raises(TableError, match="lower device: .*straddle"):
+    with pytest.raises(TableError, match="lower device alone: .*straddle"):
         cell_figures(table("n"), stack, half, edges)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (0.0024, False), (0.0026, True), (-0.0026, True)],
+                         ids=["centred", "just_inside", "above", "below"])
+def test_mid_column_must_straddle_the_bias_point(polarity, shift, fails):
+    # mid spans +-2.5 mV around the bias point at 400 and 20 kOhm, so a shift past 2.5 mV leaves it outside
+    stack = sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0, polarity), COLUMNS[polarity],
+                  stack_mids(polarity) + shift)
+    good = texts(polarity)
+    with outcome(fails, "lower device in the stack: .*does not straddle the bias point"):
+        cell_figures(good[0], stack, *good[2:])
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_stack_without_its_mid_column_fails(polarity):
+    good = texts(polarity)
+    stack = sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0, polarity), COLUMNS[polarity])
+    with pytest.raises(TableError, match="stack: line 1: header .* is not 'v-sweep .* mid'"):
+        cell_figures(good[0], stack, *good[2:])
+
+
+@pytest.mark.parametrize("garble", ["nan", "0.32x", "", "0.32 0.33"], ids=["nan", "word", "missing", "extra"])
+def test_garbled_mid_column_fails(garble):
+    good = texts("n")
+    lines = good[1].splitlines()
+    words = lines[3].split()
+    lines[3] = " ".join(words[:2] + ([garble] if garble else []))
+    with pytest.raises(TableError, match="stack: line 4"):
+        cell_figures(good[0], "\n".join(lines) + "\n", *good[2:])
 
 
 # currents and slopes
@@ -168,13 +232,24 @@ def test_one_point_in_the_wrong_direction_fails_at_either_end(index):
 
 
 @pytest.mark.parametrize("kohm", [-400.0, np.inf], ids=["falling", "flat"])
-@pytest.mark.parametrize("which", ["stack", "lower device"])
+@pytest.mark.parametrize("which", ["stack", "lower device alone"])
 def test_zero_or_negative_slope_fails(kohm, which):
     good = texts("n")
-    bad = texts("n", rout=kohm, ro=kohm)
-    stack, lower = (bad[1], good[2]) if which == "stack" else (good[1], bad[2])
+    stack = sweep(STACK_GRID, line(STACK_GRID, OUT, kohm), "sink", stack_mids())
+    lower = sweep(LOWER_GRID, line(LOWER_GRID, 0.0, kohm), "sink")
+    stack, lower = (stack, good[2]) if which == "stack" else (good[1], lower)
     with pytest.raises(TableError, match=f"{which}: slope .* not positive"):
         cell_figures(table("n"), stack, lower, good[3])
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_mid_moving_against_out_fails(polarity):
+    # mid falling as out rises gives the lower device in the stack a negative slope
+    good = texts(polarity)
+    stack = sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0, polarity), COLUMNS[polarity],
+                  2 * MIDS[polarity] - stack_mids(polarity))
+    with pytest.raises(TableError, match="lower device in the stack: slope .* not positive"):
+        cell_figures(good[0], stack, *good[2:])
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -185,13 +260,6 @@ def test_slope_against_the_rail_fails(polarity):
     voltages, currents = ordered_sweep(sweep(STACK_GRID, line(STACK_GRID, OUT, 400.0, other), column), column, OUT)
     with pytest.raises(TableError, match="not positive"):
         conductance(voltages, currents, polarity)
-
-
-@pytest.mark.parametrize("scale, fails", [
-    (1 + MATCH * 0.99, False), (1 + MATCH * 1.01, True), (1 - MATCH * 0.99, False), (1 - MATCH * 1.01, True)])
-def test_lower_current_must_match_the_stack(scale, fails):
-    with outcome(fails, "apart"):
-        cell_figures(*texts("n", lower_current=CURRENT * scale))
 
 
 # output window

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from bustle.bench import cascode_hand
+from bustle.bench.cascode import folder_figures
 from bustle.bench.cascode_hand import (CELLS, DECK, HandCheckError, hand, instances, main, probe, roles,
                                        simulate, with_probes)
 from bustle.bench.handcheck import BANDS, outside, ratio, table
@@ -15,12 +16,12 @@ from test_cascode_bench import write_tables
 def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cascode_hand")
     parts = simulate(folder)
-    return parts, hand(folder, parts)
+    return parts, hand(folder, parts), folder
 
 
 @pytest.mark.parametrize("instance", CELLS)
 def test_roles_hold_both_devices_and_no_dummy(run, instance):
-    parts, results = run
+    parts, results, folder = run
     fingers = CELLS[instance].fingers
     assert len(parts[instance]["lower"]) == len(parts[instance]["upper"]) == fingers // 2
     assert not [name for names in parts[instance].values() for name in names if "dummy" in name]
@@ -29,7 +30,7 @@ def test_roles_hold_both_devices_and_no_dummy(run, instance):
 @pytest.mark.parametrize("instance", CELLS)
 @pytest.mark.parametrize("name", ["rout_gain", "rout_{}_kohm", "ro_lower_{}_kohm", "headroom_{}_v"])
 def test_hand_and_simulation_agree(run, instance, name):
-    parts, results = run
+    parts, results, folder = run
     name = name.format(CELLS[instance].polarity)
     kind, hand_value, simulated = results[CELLS[instance].name]["compared"][name]
     low, high = BANDS[kind]
@@ -37,15 +38,26 @@ def test_hand_and_simulation_agree(run, instance, name):
 
 
 @pytest.mark.parametrize("instance", CELLS)
+def test_lower_device_in_the_stack_matches_the_lone_instance(run, instance):
+    # a second simulation of ro: without mismatch the lone instance, its drain forced to the stack's mid,
+    # carries the stack's current, and its slope agrees with the one read from mid in the stack
+    parts, results, folder = run
+    polarity = CELLS[instance].polarity
+    values = folder_figures(folder)[CELLS[instance].name]
+    assert values[f"current_alone_{polarity}_ua"] == pytest.approx(values[f"current_{polarity}_ua"], rel=1e-3)
+    assert values[f"ro_alone_{polarity}_kohm"] == pytest.approx(values[f"ro_lower_{polarity}_kohm"], rel=0.02)
+
+
+@pytest.mark.parametrize("instance", CELLS)
 def test_both_devices_carry_the_stack_current(run, instance):
-    parts, results = run
+    parts, results, folder = run
     terms = results[CELLS[instance].name]["terms"]
     assert terms["ids_up (uA)"] == pytest.approx(terms["ids_low (uA)"], rel=1e-3)
     assert 80 < terms["ids_up (uA)"] < 100
 
 
 def test_table_names_every_term(run):
-    parts, results = run
+    parts, results, folder = run
     text = table(results)
     for term in ["gm_up", "gmb_up", "gds_up", "ro_up", "ro_low", "gm_up ro_up", "(gm_up + gmb_up) ro_up",
                  "rout_gain", "rout_n_kohm", "rout_p_kohm", "ro_lower_n_kohm", "ro_lower_p_kohm",

@@ -312,8 +312,19 @@ def test_post_script_names_each_polarity(tmp_path):
     cell, values = cell_figures((tmp_path / "mirror_p.txt").read_text(), (tmp_path / "sweep_p.txt").read_text())
     assert cell == TRIM_MIRROR_P.name
     assert set(values) == {"step_min_lsb", "step_max_lsb", "fullscale_err_pct", "fullscale_p_ma",
-                           "window_low_p_v", "window_high_p_v", "rout_p_kohm"}
+                           "fullscale_err_p_pct", "window_low_p_v", "window_high_p_v", "rout_p_kohm"}
     assert values["fullscale_p_ma"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("scale", [0.94, 1.06])
+def test_fullscale_error_is_named_by_polarity_too(scale):
+    # 6 % low and high, past the stretch limit each way, under both names
+    for params in (TRIM_MIRROR_N, TRIM_MIRROR_P):
+        column = "sink" if params.polarity == "n" else "source"
+        rows = [(code, current * scale) for code, current in ideal()]
+        cell, values = cell_figures(table(rows, cell=params.name), GOOD.replace("sink", column))
+        assert values["fullscale_err_pct"] == pytest.approx(100 * (scale - 1))
+        assert values[f"fullscale_err_{params.polarity}_pct"] == values["fullscale_err_pct"]
 
 
 # the deck itself, on ideal stand-ins

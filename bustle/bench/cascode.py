@@ -5,13 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from bustle.bench.mirror import compliance
-from bustle.bench.tables import TableError, finite, headroom_slope, read_sweep
+from bustle.bench.tables import TableError, finite, headroom_slope, read_columns
 from bustle.params import lookup
 
 KEYS = ("cell", "vdd", "out", "mid")
 POLARITIES = ("n", "p")
 MIN_POINTS = 5
-MATCH = 0.01
 
 # a point this close to the centre counts as on it
 CENTRE_TOLERANCE = 1e-9
@@ -38,28 +37,31 @@ def read_table(text):
     return values
 
 
-def ascending_sweep(text, column):
-    """A wrdata sweep whose rows are in ascending order, as one dc run writes them."""
-    voltages, currents = read_sweep(text, column)
+def ascending_sweep(text, column, *more):
+    """A wrdata sweep whose rows are in ascending order, as one dc run writes them.
 
-    # read_sweep sorts, so the order is checked on the rows as written
+    Returns the voltages and the current column, then each of more columns.
+    """
+    voltages, values = read_columns(text, [column, *more])
+
+    # read_columns sorts, so the order is checked on the rows as written
     lines = [line for line in text.splitlines() if line.strip()]
     written = [float(line.split()[0]) for line in lines[1:]]
     if written != sorted(written):
         raise TableError("sweep is not in ascending order")
-    return voltages, currents
+    return (voltages, *values)
 
 
-def ordered_sweep(text, column, centre):
+def ordered_sweep(text, column, centre, *more):
     """A wrdata sweep as written by one dc run: ascending, long enough, and reaching both sides of its centre."""
-    voltages, currents = ascending_sweep(text, column)
+    voltages, currents, *values = ascending_sweep(text, column, *more)
     if len(voltages) < MIN_POINTS:
         raise TableError(f"sweep has {len(voltages)} points, fewer than {MIN_POINTS}")
     if not voltages[0] < centre - CENTRE_TOLERANCE or not voltages[-1] > centre + CENTRE_TOLERANCE:
         raise TableError(f"sweep {voltages[0]:g} to {voltages[-1]:g} V does not straddle {centre:g} V")
     if np.any(currents <= 0):
         raise TableError(f"current at {voltages[np.argmin(currents)]:g} V is not in the cell's own direction")
-    return voltages, currents
+    return (voltages, currents, *values)
 
 
 def conductance(voltages, currents, polarity):
@@ -90,34 +92,42 @@ def cell_figures(table_text, stack_text, lower_text, window_text, polarity=None)
     polarity = params.polarity
     column = "sink" if polarity == "n" else "source"
 
-    # stack swept on out, lower device alone swept on its offset from the stack's mid
+    # stack swept on out, with mid beside its current; the lower device alone swept on its offset from the stack's mid
     try:
-        stack = ordered_sweep(stack_text, column, table["out"])
-        stack_conductance = conductance(*stack, polarity)
+        voltages, currents, mids = ordered_sweep(stack_text, column, table["out"], "mid")
+        stack_conductance = conductance(voltages, currents, polarity)
     except TableError as error:
         raise TableError(f"stack: {error}") from error
+
+    # the lower device's own slope, from the stack's current against mid: the same device at the same bias, so
+    # mismatch between instances cannot enter it
     try:
-        lower = ordered_sweep(lower_text, column, 0.0)
-        lower_conductance = conductance(*lower, polarity)
+        if not mids.min() < table["mid"] < mids.max():
+            raise TableError(f"mid {mids.min():g} to {mids.max():g} V does not straddle the bias point's "
+                             f"{table['mid']:g} V")
+        lower_conductance = conductance(mids, currents, polarity)
     except TableError as error:
-        raise TableError(f"lower device: {error}") from error
+        raise TableError(f"lower device in the stack: {error}") from error
+
+    # the second instance, its drain forced to the stack's mid; under mismatch its current differs from the
+    # stack's, so it is printed as a cross-check and judged by no row
+    try:
+        alone = ordered_sweep(lower_text, column, 0.0)
+        alone_conductance = conductance(*alone, polarity)
+    except TableError as error:
+        raise TableError(f"lower device alone: {error}") from error
     try:
         edge, headroom = window(window_text, column, table["vdd"], polarity)
     except TableError as error:
         raise TableError(f"window: {error}") from error
 
-    # both must carry the same current, or the lone device is not at the stack's bias
-    stack_current = float(np.interp(table["out"], *stack))
-    lower_current = float(np.interp(0.0, *lower))
-    if abs(lower_current / stack_current - 1) > MATCH:
-        raise TableError(f"lower device alone carries {lower_current:.4g} A against the stack's "
-                         f"{stack_current:.4g} A, more than {MATCH:.0%} apart")
-
     return table["cell"], {
         "rout_gain": lower_conductance / stack_conductance,
         f"rout_{polarity}_kohm": 1e-3 / stack_conductance,
         f"ro_lower_{polarity}_kohm": 1e-3 / lower_conductance,
-        f"current_{polarity}_ua": 1e6 * stack_current,
+        f"current_{polarity}_ua": 1e6 * float(np.interp(table["out"], voltages, currents)),
+        f"ro_alone_{polarity}_kohm": 1e-3 / alone_conductance,
+        f"current_alone_{polarity}_ua": 1e6 * float(np.interp(0.0, *alone)),
         f"mid_{polarity}_v": table["mid"],
         f"window_{polarity}_v": float(edge),
         f"headroom_{polarity}_v": float(headroom),

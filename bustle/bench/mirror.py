@@ -112,6 +112,9 @@ def cell_figures(table_text, sweep_text):
     window = compliance(voltages, sweep, vdd, params.polarity)
     polarity = params.polarity
     values[f"fullscale_{polarity}_ma"] = 1e3 * currents[code]
+
+    # once a sample under its own name too, for the rows that take a statistic of one value a sample
+    values[f"fullscale_err_{polarity}_pct"] = values["fullscale_err_pct"]
     values[f"window_low_{polarity}_v"] = window["window_low"]
     values[f"window_high_{polarity}_v"] = window["window_high"]
     values[f"rout_{polarity}_kohm"] = window["rout"]
