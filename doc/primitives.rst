@@ -3,6 +3,46 @@ Primitives
 
 Every figure on this page comes from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the netlists that it extracts from the layouts with wire resistance and capacitance (``parasitics = "rc"``), unless a line names another run. The tables of each run are left in ``build/signoff/primitives/spec/BENCH``, one folder for each bench. The corners are those of the specification (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C, all at 1.2 V), and the mismatch rows use 30 samples at tt with the fixed seeds of ``signoff``.
 
+.. list-table:: Signed-off cells, with their area and the worst figures of the signoff run of this page over the corners and the 30 samples
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - cell
+     - area (um2)
+     - figures, against the row's limit
+   * - ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5``
+     - 2205.7
+     - trim steps 0.885 to 1.095 LSB over both mirrors (0.5 to 1.5); window edge 0.343 V (at most 0.45); Rout 39.3 kOhm (at least 20); full-scale error -8.01 to 6.30 % at mean +- 3 sigma (stretch, +-5, missed)
+   * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s4x0p13_c12x0p13_a4x0p5x8_rh0p5x46_k3_g1``
+     - 3888.0
+     - window edge 0.846 V (at least 0.75); Rout 39.2 kOhm (at least 20); full-scale error -2.87 to 1.81 % at mean +- 3 sigma (stretch, +-5)
+   * - ``ring_p_w0p5_d2_1x0p5``
+     - 16.9
+     - no bench; pex open on a 'tool:' row
+   * - ``ring_n_w1_d2_1x0p5``
+     - 30.4
+     - no bench
+   * - ``pair_n_w2_l1_f4_t4_g0p5``
+     - 142.3
+     - input offset -4.03 to 4.90 mV at mean +- 3 sigma (stretch, +-10)
+   * - ``pair_p_w2_l0p5_f4_t4_g1``
+     - 143.5
+     - input offset -4.82 to 4.84 mV at mean +- 3 sigma, judged by no row
+   * - ``cascode_n_w1p25_l0p5_u2x0p5_f4_g0p5``
+     - 59.1
+     - Rout over ro of the lower device 18.2 at the corners, 16.1 at the supply and temperature crossings, 21.3 over the samples (stretch, at least 10)
+   * - ``cascode_p_w2p5_l0p5_u4x0p5_f4_g1``
+     - 126.4
+     - the same ratio 18.8, 13.7 and 24.3 (stretch, at least 10)
+   * - ``rarray_s16_w5_l20_d1_g0p5``
+     - 2323.5
+     - ratio of two units -0.571 to 0.646 % at mean +- 3 sigma (stretch, +-1); largest unit against the mean 0.180 % at the corners
+   * - ``carray_u7p4_r2_abbabaab_d1``
+     - 3075.6
+     - ratio of the two groups -0.183 to 0.193 % at mean +- 3 sigma (stretch, +-0.5); 0 at the corners
+
+Every cell passes drc, lvs and pex, except the pex of ``ring_p_w0p5_d2_1x0p5`` (see its section).
+
 3-bit trim mirror
 -----------------
 
@@ -815,6 +855,208 @@ Hand check
 
 The body effect adds 12 % (NMOS) and 17 % (PMOS) to the cascode's gm ro, and ro_up / ro_low adds 1.1 (NMOS) and 2.3 (PMOS). The PMOS headroom lies 18 % under the VDS,sat sum, because its lower device already works under its VDS,sat at VDD/2 and the 1 % edge comes only when both devices are squeezed. The arithmetic of the post script is checked on made-up tables in ``tests/test_cascode_bench.py``.
 
+Resistor array
+--------------
+
+Design
+~~~~~~
+
+The resistor array is a row of equal ``rppd`` units, either in series as a ladder with a tap between every two units or in parallel between two ports, with a dummy unit at each end. The signed-off cell is the flash ADC's reference ladder: 16 units, each 50 mV of the 0.8 V span, so the comparators' thresholds lie 50 mV apart.
+
+The unit is sized for matching. The kit's rppd draws its sheet resistance, width and length per instance (1.5 % um on the sheet and 10 nm on each dimension), so the sigma of one unit is
+
+    sigma^2 = (1.5 %)^2 / (W L) + (0.01 um)^2 / (W^2 L) + (0.01 um)^2 / (W L^2)
+
+with W and L in um, times the body's share of the unit (the head resistance does not vary). A unit of 5 x 20 um gives 0.156 %, so two adjacent units differ by 0.22 % at one sigma and 0.66 % at 3 sigma, inside the specification's stretch row of +-1 %. Ngspice runs of single units with the kit's mismatch models (200 seeds a size, not kept in the repository) gave 0.164 % for this unit, and narrower or shorter units (4 x 16 um, 0.20 %) would reach 0.88 % at 3 sigma.
+
+The unit is 4.0 squares of 260 Ohm plus 7 Ohm of head resistance at each end, 1052 Ohm at typical, 948 Ohm at bcs and 1155 Ohm at wcs. The ladder then draws 47.6 uA from the 0.8 V between its end taps, which keeps its power at 38 uW, and the middle tap, with eight units to each end, sees four units or 4.2 kOhm, which by hand settles a comparator's kickback into some tens of fF of gate in well under a nanosecond. Units of equal matching at other aspect ratios (4 x 24 um at 32 uA, 6 x 16 um at 71 uA) would trade that impedance against power, and the 5 x 20 um unit sits between them.
+
+.. list-table:: Signed-off resistor array
+   :header-rows: 1
+
+   * - cell
+     - units
+     - unit (W x L, um)
+     - ring
+     - area (um2)
+   * - ``rarray_s16_w5_l20_d1_g0p5``
+     - 16 in series, a dummy at each end
+     - 5 x 20, rppd, no bends
+     - p-tap, 0.5 um
+     - 2323.5
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``t0`` to ``t16``
+     - taps, ``tK`` between unit K-1 and unit K; ``t0`` and ``t16`` are the ends
+   * - ``vss``
+     - substrate under the units, both ends of each dummy, ring
+
+A parallel array has the ports ``a``, ``b`` and ``vss`` instead. It is drawn and was checked once with drc, lvs and pex, but no parallel cell is registered yet.
+
+Layout
+~~~~~~
+
+The 18 units stand upright side by side at a pitch of 5.18 um, so the gap between bodies is the GatPoly space of 0.18 um (Gat.b) and their SalBlock, EXTBlock and pSD merge across it. Metal1 straps join the heads as a serpentine, the odd taps at the top and the even ones at the bottom. Every tap comes down on Metal2 to a row of pins at the bottom edge, inside the ring, where a comparator row below can reach it. An inner tap's Via1 sits over the gap between the two units that it joins, so its strap adds the same resistance to each. Each unit, the dummies too, has a 0.3 um Metal2 line over its middle, so every unit sees the same metal above it. The dummies' heads are tied to the ring.
+
+The end taps carry the ladder current (53 uA at ff_cold), which a single Via1 (0.4 mA) and the 0.3 um Metal1 straps (0.3 mA at 1 mA/um) carry. Each end tap still lands through four Via1 on a 1.6 um Metal2 line, which cuts its access resistance from 10.4 to 4 Ohm. The inner taps carry no DC current.
+
+Bench
+~~~~~
+
+The bench ``rarray`` (``benches/rarray.sp`` with the post script ``bustle/bench/rarray.py``) holds ``t0`` at 0.2 V and ``t16`` at 1.0 V with ideal sources, as the reference buffers would, so the taps run from 0.2 to 1.0 V around the gain stage's mid-supply output. The inner taps are open, because the comparators are gate loads. One current flows through every unit, so the units' resistances are in the ratio of their voltage steps.
+
+.. list-table:: Figures of the ``rarray`` bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``ratio_err_pct``
+     - unit 8 over unit 7, minus 1 (%), the two middle units; judged over 30 samples by ``rarray_ratio``
+   * - ``dnl_max_pct``
+     - the step of largest magnitude against the mean step, minus 1 (%), signed; judged at the corners by ``rarray_ratio_corners``
+   * - ``inl_max_mv``
+     - the tap of largest deviation from the straight line between ``t0`` and ``t16`` (mV), signed
+   * - ``step_mv``, ``current_ua``, ``unit_ohm``
+     - mean step, ladder current, and mean unit from the two
+
+The post script fails on a missing or garbled table, a missing, repeated or extra tap, taps that do not rise from ``t0`` to ``t16``, a current that is not positive, and a cell that is not a series resistor array.
+
+Results
+~~~~~~~
+
+.. list-table:: Extracted figures at the specification's corners, from the signoff run of this page
+   :header-rows: 1
+
+   * - corner
+     - ``ratio_err_pct``
+     - ``dnl_max_pct``
+     - ``inl_max_mv``
+     - current (uA)
+     - unit (Ohm)
+   * - tt
+     - 0
+     - 0.161
+     - -0.080
+     - 47.44
+     - 1054.0
+   * - ss_hot
+     - 0
+     - 0.145
+     - -0.072
+     - 42.74
+     - 1169.9
+   * - ff_cold
+     - 0
+     - 0.180
+     - -0.090
+     - 53.08
+     - 942.1
+
+Without mismatch the units differ only by their wiring. The two end units are 0.16 % long at every corner, because ``t0`` and ``t16`` reach them through wiring that carries the ladder current, while the inner taps carry none. Both ends are long by the same amount, so it is a gain error of the span and not an offset (``t8`` lies at 0.6000 V), and the largest tap error is 0.09 mV, under 0.2 % of a step.
+
+Over the 30 samples at tt, ``ratio_err_pct`` has a mean of 0.037 % and a sigma of 0.203 %, so the row ``rarray_ratio`` reads -0.571 to 0.646 % against +-1 % and is met. Over the same samples the largest step error (``dnl_max_pct``) lies between -0.46 and 0.49 % and the largest tap error between -0.49 and 0.35 mV. The kit's mismatch draws are not centred (each draw is one standard deviation plus a unit normal), so every unit comes out 0.13 % above its nominal value in a mismatch run, which leaves the ratios alone.
+
+``python -m bustle.bench.arraymatch build/signoff/primitives/spec`` compares the sample sigma with the estimate of the design section from the parameters it reads in the kit's model files. For this run the estimate is 0.221 % against the samples' 0.203 % (a ratio of 1.087), inside the band of 0.75 to 1.33 that the pair's Pelgrom comparison uses. ``tests/test_arraymatch.py`` checks its arithmetic on worked cases and made-up samples.
+
+``python -m bustle.bench.rarray_hand`` runs the bench on the schematic netlist at tt and compares the unit and the current with the hand value 260 x 20 / 5.006 + 2 x 7 = 1052.75 Ohm from the kit's sheet resistance, width offset and head resistance. The bench gives 1051.5 Ohm and 47.55 uA (ratios 1.001 and 0.999), and ``tests/test_rarray_hand.py`` holds both to 1 %, so a factor of 2 or a lost head term fails it. The remaining 0.1 % is the model card's own width offset, which the kit adds on top of the subcircuit's.
+
+Capacitor array
+---------------
+
+Design
+~~~~~~
+
+The capacitor array is a grid of equal ``cmim`` units in two groups, ``a`` and ``b``, with a ring of dummy units around it. Each column of the grid holds one group, and the column pattern is common-centroid, so the groups' ratio does not follow a gradient across the array. The signed-off cell is a matched pair of 8 units a group, such as the offset storage of a differential path needs.
+
+The kit draws the capacitance of each cmim with a sigma of 1 % over the square root of its area in um2. A unit of 7.4 um (54.8 um2) has 0.135 %, and the ratio of two groups of 8 units has 0.135 % x sqrt(1/8 + 1/8) = 0.068 %, or 0.20 % at 3 sigma, against the specification's stretch row of +-0.5 %. Ngspice runs of the kit's model (200 seeds, not kept in the repository) gave 0.067 % for the ratio. The unit is 83.3 fF at typical (75.1 fF at bcs, 91.5 fF at wcs), 82.1 fF of area and 1.2 fF of edge, so a group is 666.6 fF.
+
+The pattern is ``abbabaab`` in two rows. A plain ``abba`` puts the ``a`` columns next to the dummy frame, and its extraction gave 15.1 fF of wiring from ``top_a`` to ``bottom`` against 10.1 fF from ``top_b``, a systematic ratio error of +0.83 %, more than the whole stretch limit. In ``abbabaab`` each group has one column beside the frame, and both groups' columns have the same mean (3.5) and the same spread about it, so a linear and a quadratic gradient both cancel and the two groups get the same wiring. The unit of 7.4 um was chosen because the kit's PCell then places its TopMetal1 plate 0.55 um inside the MIM, so the grid can sit at the smallest MIM gap of 0.6 um (a pitch of 8.0 um) with neighbouring plates 1.7 um apart, more than the TopMetal1 space of 1.64 um. At 10 um the plate reaches past the MIM and the pitch grows to 11.72 um.
+
+.. list-table:: Signed-off capacitor array
+   :header-rows: 1
+
+   * - cell
+     - units
+     - grid
+     - area (um2)
+   * - ``carray_u7p4_r2_abbabaab_d1``
+     - 8 in ``a``, 8 in ``b``, 7.4 x 7.4 um
+     - 2 rows of ``abbabaab`` in one ring of 24 dummies
+     - 3075.6
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - ``top_a``, ``top_b``
+     - top plates of group ``a`` and group ``b``
+   * - ``bottom``
+     - bottom plates of every unit, and both plates of the dummies
+
+Layout
+~~~~~~
+
+Every unit is the kit's ``cmim`` PCell, without its guard option, at a pitch of 8.0 um. The top plates of each active column are joined by a TopMetal1 strip. The dummies' top plates form one TopMetal1 frame, which is tied to the Metal5 bottom sheet through a column of TopVia1 on each side, outside the MIM. The frame closes the columns in, so each column climbs to TopMetal2 in the middle of its end unit, crosses the frame and drops onto its group's TopMetal1 bus, ``a`` above the grid and ``b`` below. Both buses span the whole active width, so the groups see the same wiring. The bottom plates share one Metal5 sheet, whose pin lies beside the grid. The cell holds no MOS and no tap ring, so the ring check prints it as ``no ring needed``, and the extraction keeps the substrate apart on its own node.
+
+Bench
+~~~~~
+
+The bench ``carray`` (``benches/carray.sp`` with the post script ``bustle/bench/carray.py``) holds all three ports at 0 V DC and runs an ``.ac`` at 1 MHz twice, with 1 V AC on ``top_a`` and then on ``top_b``. A group's capacitance is the current in the bottom plate's source over 2 pi f, so a top plate's capacitance to the substrate and to the other group stays out of it, and the coupling between the two tops is read in the other top's source.
+
+.. list-table:: Figures of the ``carray`` bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``ratio_err_pct``
+     - (C_a / N_a) / (C_b / N_b) - 1 (%); judged over 30 samples by ``carray_ratio`` and at the corners by ``carray_ratio_corners``
+   * - ``c_a_ff``, ``c_b_ff``
+     - each group to ``bottom`` (fF)
+   * - ``c_ab_ff``
+     - ``top_a`` to ``top_b`` (fF), read from both drives
+   * - ``unit_ff``
+     - mean capacitance of a unit (fF)
+
+The post script fails on a missing or garbled table, a drive that is missing or leaves the other top moving, a capacitance that is not positive, two readings of the coupling more than 1 % apart, a frequency that is not positive and a cell that is not a capacitor array.
+
+Results
+~~~~~~~
+
+.. list-table:: Extracted figures at the specification's corners, from the signoff run of this page
+   :header-rows: 1
+
+   * - corner
+     - ``ratio_err_pct``
+     - C_a and C_b (fF)
+     - ``c_ab_ff``
+     - unit (fF)
+   * - tt
+     - 0
+     - 684.87
+     - 6.08
+     - 85.61
+   * - ss_hot
+     - 0
+     - 750.74
+     - 6.08
+     - 93.84
+   * - ff_cold
+     - 0
+     - 619.02
+     - 6.08
+     - 77.38
+
+The two groups come out equal to every printed digit at every corner, because the pattern read backwards swaps ``a`` and ``b``, so both carry 18.3 fF of wiring to ``bottom``. The wiring capacitance of the extraction does not follow the capacitor corner, so ``c_ab_ff`` and the wiring part of each group are the same at every corner.
+
+Over the 30 samples at tt, ``ratio_err_pct`` has a mean of 0.005 % and a sigma of 0.063 %, so the row ``carray_ratio`` reads -0.183 to 0.193 % against +-0.5 % and is met. ``python -m bustle.bench.arraymatch`` gives an estimate of 0.068 % against the samples' 0.063 % (a ratio of 1.079). The 18.3 fF of wiring a group dilutes the devices' mismatch by about 3 %.
+
+``python -m bustle.bench.carray_hand`` runs the bench on the schematic netlist at tt and compares each group with 8 hand units from the kit's model card (CJ of 1.5 fF/um2 and CJSW of 40 aF/um, so 82.14 + 1.18 = 83.32 fF a unit). Hand and bench agree at 666.6 fF for both groups, and ``tests/test_carray_hand.py`` holds them to 2 %, so a factor of 2, a dropped column or a dropped unit fails it.
+
 Ring and dummy check
 --------------------
 
@@ -847,8 +1089,10 @@ A registered cell that needs a ring is judged as follows, and the first message 
    * - ``dummy of the wrong size``
      - An end gate on the rail has another width or length than its neighbour.
 
+A resistor array holds no gates, so the bodies of its resistors (the kit's PolyRes marker) stand in for them: the ring must close around them, and the bodies are taken in order along the row. The first and the last dummies of the row must be on the rail net, which the check traces through the bodies' GatPoly, and each must have the size of the unit beside it. Otherwise the message is ``dummy missing``, and a cell without bodies fails as ``no devices``.
+
 A device row is one line of gates on an NMOS or PMOS Activ polygon. The row's axis is the direction of the gates' channels, found from the gate edges that lie on the Activ outline, so the check gives the same answer in all eight orientations. A polygon that holds two parallel lines of gates, as where two rows share a far diffusion, is judged as two rows, and a polygon whose gates form no lines fails as ``dummy missing``. A dummy is held to its neighbour, so rows of mixed finger size or with wider drain columns pass when each dummy matches the device beside it. A row of dummies alone, as in the ring cells, takes its size from the parameter set. A dummy's inner diffusion is shared with the row's last device, so it is on that device's outer net. In the mirror rows this is the rail and the dummies are fully shorted. In the switch, cascode and reference rows it is ``a`` or ``cr``, so those dummies are off devices between that node and the rail. The check accepts both, and asks the rail only of the dummy's gate and far diffusion. Other messages are ``no devices``, ``empty cell``, ``empty layout``, ``cannot read`` and ``missing file``.
 
-The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time and states the answer a correct check must give. They hold renamed tops, the cell under a ``chip`` top and nested in a block, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies (also by one 5 nm grid step), dummies of the wrong implant, a dummy tied through Metal3, rings without corner squares, a GatPoly line across the ring, rings butted by a row, untied rings, stray rail texts, an NWell only under the ring, loose devices beside a cell and gates that a chip shape makes over a cell. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs. Every registered cell passes as built, and each pair and stack fails with its ring removed and with the left dummy of its lower row or the right dummy of its upper row removed.
+The cases are the klayout.db scripts in ``tests/cases/rings``. Each one makes a variant of a built cell at test time and states the answer a correct check must give. They hold renamed tops, the cell under a ``chip`` top and nested in a block, the eight orientations of the content and of an instance, narrow, short and off-pitch dummies (also by one 5 nm grid step), dummies of the wrong implant, a dummy tied through Metal3, rings without corner squares, a GatPoly line across the ring, rings butted by a row, untied rings, stray rail texts, an NWell only under the ring, loose devices beside a cell and gates that a chip shape makes over a cell. ``tests/test_rings.py`` runs every case, together with the older cases of removed rings, gaps and dummies, and the unreadable inputs. Every registered cell passes as built, and each pair and stack fails with its ring removed and with the left dummy of its lower row or the right dummy of its upper row removed. The ladder fails with its ring removed, with either end dummy or both removed, with an end dummy cut off from the ring, and with an end dummy shorter than the units.
 
-Three faults of ``signoff/primitives.toml`` plant a layout bug for the check in a copy of the project: the NMOS mirror drawn without its ring, the lowest mirror row of the NMOS mirror without its right end dummy, and the NMOS pair drawn without its ring. In the signoff run of this page the check caught all three, printing ``ring missing``, ``dummy missing`` and ``ring missing``. A fourth fault, ``pair_spacing_cut``, moves the right half of the NMOS pair's row 0.4 um to the right, which leaves the two halves' Activ 0.1 um apart, and drc catches it on rule Act.b (0.21 um), together with the contact, GatPoly and Metal1 rules that the moved devices break against their unmoved straps.
+Four faults of ``signoff/primitives.toml`` plant a layout bug for the check in a copy of the project: the NMOS mirror drawn without its ring, the lowest mirror row of the NMOS mirror without its right end dummy, the NMOS pair drawn without its ring, and the resistor ladder drawn without its right dummy unit. In the signoff run of this page the check caught all four, printing ``ring missing``, ``dummy missing``, ``ring missing`` and ``dummy missing``. LVS cannot catch the last, because it drops a dummy whose terminals are all on one net on both sides. A fifth fault, ``pair_spacing_cut``, moves the right half of the NMOS pair's row 0.4 um to the right, which leaves the two halves' Activ 0.1 um apart, and drc catches it on rule Act.b (0.21 um), together with the contact, GatPoly and Metal1 rules that the moved devices break against their unmoved straps.

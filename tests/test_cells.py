@@ -7,8 +7,8 @@ import pytest
 
 from dataclasses import fields, replace
 
-from bustle.params import (CASCODE_N, CELLS, PAIR_N, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P, CascodeStack, DiffPair,
-                           TrimMirror, lookup, register)
+from bustle.params import (CARRAY_PAIR, CASCODE_N, CELLS, PAIR_N, RARRAY_LADDER, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P,
+                           CapacitorArray, CascodeStack, DiffPair, ResistorArray, TrimMirror, lookup, register)
 from bustle.params.placement import (cascode_rows, common_centroid, pair_rows, point_symmetric, rows, split_rows,
                                      unit_pairs)
 
@@ -178,3 +178,59 @@ def test_cascode_schematic_devices(params):
                      (("out", "cascode_gate", "mid"), 2 * params.upper_w): params.fingers // 2}
     dummies = Counter(terminals[:3] for terminals, _, _, fingers in devices if fingers == 1)
     assert dummies == {(rail, rail, rail): 2, ("mid", rail, rail): 2}
+
+
+def resistor_devices(params):
+    """(p, n, bulk, w, l) of every rppd in a cell's schematic netlist."""
+    netlist = ROOT / "build" / "netlist" / f"{params.name}.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is absent, run make build first")
+    found = re.findall(r"\n\+ (\S+) (\S+) (\S+) \n\+ rppd\n\+ w='([0-9.]+)u' l='([0-9.]+)u'", netlist.read_text())
+    return [(p, n, bulk, float(w), float(l)) for p, n, bulk, w, l in found]
+
+
+def test_ladder_ports_run_from_end_to_end():
+    assert RARRAY_LADDER.connection == "series"
+    assert RARRAY_LADDER.ports == [f"t{index}" for index in range(RARRAY_LADDER.units + 1)] + ["vss"]
+    assert ResistorArray(connection="parallel").ports == ["a", "b", "vss"]
+    assert ResistorArray(connection="parallel").name != ResistorArray().name
+    with pytest.raises(ValueError):
+        ResistorArray(connection="ladder")
+
+
+def test_ladder_schematic_devices():
+    devices = resistor_devices(RARRAY_LADDER)
+    units = [device for device in devices if device[0] != "vss"]
+    assert [device[:2] for device in units] == [(f"t{index}", f"t{index + 1}") for index in range(RARRAY_LADDER.units)]
+    assert Counter(device[:3] for device in devices if device[0] == "vss") == {("vss", "vss", "vss"): 2 * RARRAY_LADDER.dummies}
+    assert all(bulk == "vss" for _, _, bulk, _, _ in devices)
+    assert all((w, l) == (RARRAY_LADDER.w, RARRAY_LADDER.l) for *_, w, l in devices)
+
+
+@pytest.mark.parametrize("pattern", ["abab", "aabb", "ab", "abbaba", "abca", "aaaa", ""])
+def test_capacitor_pattern_that_is_not_common_centroid_fails(pattern):
+    with pytest.raises(ValueError):
+        CapacitorArray(pattern=pattern)
+
+
+def test_capacitor_array_name_and_ports():
+    assert CARRAY_PAIR.name == "carray_u7p4_r2_abbabaab_d1"
+    assert CARRAY_PAIR.ports == ["top_a", "top_b", "bottom"]
+    assert CARRAY_PAIR.ring is None
+    assert CARRAY_PAIR.units("a") == CARRAY_PAIR.units("b") == 8
+    assert CapacitorArray(pattern="babbab").units("b") == 2 * CapacitorArray(pattern="babbab").units("a")
+
+
+@pytest.mark.parametrize("params", [params for params in CELLS.values() if isinstance(params, CapacitorArray)],
+                         ids=lambda params: params.name)
+def test_capacitor_array_schematic_devices(params):
+    netlist = ROOT / "build" / "netlist" / f"{params.name}.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is absent, run make build first")
+    found = re.findall(r"\n\+ (\S+) (\S+) \n\+ cap_cmim\n\+ w='([0-9.]+)u' l='([0-9.]+)u' m='1'", netlist.read_text())
+    units = Counter((top, bottom) for top, bottom, _, _ in found)
+    grid = (len(params.pattern) + 2 * params.dummies) * (params.rows + 2 * params.dummies)
+    ring = grid - len(params.pattern) * params.rows
+    assert units == {("top_a", "bottom"): params.units("a"), ("top_b", "bottom"): params.units("b"),
+                     ("bottom", "bottom"): ring}
+    assert all(float(w) == float(l) == params.unit for _, _, w, l in found)

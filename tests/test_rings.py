@@ -10,7 +10,8 @@ import pytest
 
 from bustle.checks import rings
 from bustle.checks.rings import check
-from bustle.params import CASCODE_N, CASCODE_P, CELLS, PAIR_N, PAIR_P, TRIM_MIRROR_N, TRIM_MIRROR_P
+from bustle.params import (CASCODE_N, CASCODE_P, CELLS, PAIR_N, PAIR_P, RARRAY_LADDER, TRIM_MIRROR_N,
+                           TRIM_MIRROR_P)
 from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,8 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+METAL1 = (8, 0)
+POLYRES = (128, 0)
 
 
 def load(params):
@@ -184,6 +187,65 @@ def test_two_row_cell_dummy_removed(tmp_path, params, row, end):
     assert "dummy missing" in text
     assert f"{end} end of row {row + 1}" in text
     assert f"row {2 - row}" not in text
+
+
+# resistor arrays, whose bodies stand in for gates
+
+def bodies(layout, top):
+    return sorted(region(layout, top, POLYRES).each(), key=lambda polygon: polygon.bbox().left)
+
+
+def test_resistor_array_ring_removed(tmp_path):
+    layout, top = load(RARRAY_LADDER)
+    remove_ring(layout, top)
+    assert "ring missing" in reasons(save(layout, tmp_path))
+
+
+def test_resistor_array_without_bodies(tmp_path):
+    layout, top = load(RARRAY_LADDER)
+    top.shapes(layout.layer(*POLYRES)).clear()
+    assert "no devices: no resistor body" in reasons(save(layout, tmp_path))
+
+
+@pytest.mark.parametrize("ends", [["left"], ["right"], ["left", "right"], ["right", "left"]],
+                         ids=lambda ends: "_".join(ends))
+def test_resistor_array_dummy_removed(tmp_path, ends):
+    # the end body and its poly go, so a unit is left at that end
+    layout, top = load(RARRAY_LADDER)
+    row = bodies(layout, top)
+    for end in ends:
+        body = db.Region(row[0] if end == "left" else row[-1])
+        remove_shapes(layout, top, GATPOLY, body)
+        remove_shapes(layout, top, POLYRES, body)
+    problems = [problem for verdict in check(save(layout, tmp_path)) for problem in verdict.problems]
+    assert len(problems) == len(ends)
+    assert all("dummy missing" in problem and "not on vss" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_resistor_array_dummy_untied(tmp_path, end):
+    # the Metal1 between the end dummy and the ring is cut away
+    layout, top = load(RARRAY_LADDER)
+    row = bodies(layout, top)
+    body = (row[0] if end == "left" else row[-1]).bbox()
+    inner = db.Polygon(list(ring_polygon(layout, top).each_point_hole(0))).bbox()
+    gap = db.Box(inner.left, inner.bottom, body.left, inner.top) if end == "left" else \
+        db.Box(body.right, inner.bottom, inner.right, inner.top)
+    metal = region(layout, top, METAL1) - db.Region(gap)
+    top.shapes(layout.layer(*METAL1)).clear()
+    top.shapes(layout.layer(*METAL1)).insert(metal)
+    problems = reasons(save(layout, tmp_path))
+    assert "dummy missing" in problems and "not on vss" in problems
+
+
+def test_resistor_array_short_dummy(tmp_path):
+    # the left dummy's marker shortened by 1 um, so it no longer matches the units
+    layout, top = load(RARRAY_LADDER)
+    body = bodies(layout, top)[0]
+    remove_shapes(layout, top, POLYRES, db.Region(body))
+    box = body.bbox()
+    top.shapes(layout.layer(*POLYRES)).insert(db.Box(box.left, box.bottom, box.right, box.top - 1000))
+    assert "unlike the units" in reasons(save(layout, tmp_path))
 
 
 # unreadable input

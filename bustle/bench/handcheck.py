@@ -17,7 +17,7 @@ TEMP = 27
 QUANTITIES = ["gm", "gmb", "gds", "ids", "vdss"]
 
 # hand over simulated, for every compared figure
-BANDS = {"rout": (0.8, 1.25), "headroom": (0.67, 1.5)}
+BANDS = {"rout": (0.8, 1.25), "headroom": (0.67, 1.5), "resistance": (0.99, 1.01), "capacitance": (0.98, 1.02)}
 
 
 class HandCheckError(RuntimeError):

@@ -12,6 +12,7 @@ from bustle.params import PAIR_N, PAIR_P
 PAIRS = {"n": PAIR_N, "p": PAIR_P}
 PARAMETERS = ["delvto", "factuo", "dw", "dl"]
 ROW = "pair_offset"
+PAIR_FIGURES = ["offset_mv", "gm_us", "id_ua", "offset_p_mv", "gm_p_us", "id_p_ua"]
 SAMPLES = 30
 
 # estimate over sample sigma; 30 samples pin a sigma to about 13 %, and a lost sqrt(2) must fall outside
@@ -103,20 +104,20 @@ def estimate(params, parameters, id_over_gm, fingers_per_device):
     return scale * threshold, scale * factor * id_over_gm
 
 
-def read_values(text):
-    """Corner, sample count, netlist and the mean -+ 3 sigma of the offset row from signoff's values.csv."""
+def read_values(text, row_name=ROW, unit="mV"):
+    """Corner, sample count, netlist and the mean -+ 3 sigma of a statistic row from signoff's values.csv."""
     rows = list(csv.reader(text.splitlines()))
     if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
         raise PelgromError("values.csv lacks its header 'row,where,value,unit,netlist'")
-    found = [row for row in rows[1:] if row and row[0] == ROW]
+    found = [row for row in rows[1:] if row and row[0] == row_name]
     if len(found) != 2:
-        raise PelgromError(f"values.csv holds {len(found)} values of {ROW}, not its mean -+ 3 sigma")
+        raise PelgromError(f"values.csv holds {len(found)} values of {row_name}, not its mean -+ 3 sigma")
     bounds, places = [], set()
     for row in found:
         if len(row) != 5:
             raise PelgromError(f"values.csv: cannot read {','.join(row)!r}")
         match = re.fullmatch(r"(\w+), 3sigma of (\d+) samples", row[1])
-        if match is None or row[3] != "mV" or row[4] not in FINGERS_PER_DEVICE:
+        if match is None or row[3] != unit or row[4] not in FINGERS_PER_DEVICE:
             raise PelgromError(f"values.csv: cannot read {','.join(row)!r}")
         try:
             bounds.append(float(row[2]))
@@ -124,10 +125,11 @@ def read_values(text):
             raise PelgromError(f"values.csv: cannot read {','.join(row)!r}") from error
         places.add((match[1], int(match[2]), row[4]))
     if len(places) != 1 or not all(map(math.isfinite, bounds)):
-        raise PelgromError(f"values.csv: the two values of {ROW} differ in corner, count or netlist, or are not finite")
+        raise PelgromError(f"values.csv: the two values of {row_name} differ in corner, count or netlist,"
+                           " or are not finite")
     corner, count, netlist = places.pop()
     if count < SAMPLES:
-        raise PelgromError(f"values.csv: {ROW} has {count} samples, fewer than {SAMPLES}")
+        raise PelgromError(f"values.csv: {row_name} has {count} samples, fewer than {SAMPLES}")
     return corner, count, netlist, sorted(bounds)
 
 
@@ -152,13 +154,12 @@ def read_figures(text, name):
     return figures
 
 
-def read_samples(folder, corner, count):
-    """Printed figures of every sample run of the pair bench, one array per figure."""
-    runs = sorted(Path(folder).glob(f"pair/{corner}_sample_*/post.log"))
+def read_samples(folder, corner, count, bench="pair", names=PAIR_FIGURES):
+    """Printed figures of every sample run of a bench, one array per figure."""
+    runs = sorted(Path(folder).glob(f"{bench}/{corner}_sample_*/post.log"))
     if len(runs) != count:
-        raise PelgromError(f"{folder}/pair holds {len(runs)} {corner} sample logs, values.csv counts {count}")
+        raise PelgromError(f"{folder}/{bench} holds {len(runs)} {corner} sample logs, values.csv counts {count}")
     samples = [read_figures(path.read_text(), f"{path.parent.name}/post.log") for path in runs]
-    names = ["offset_mv", "gm_us", "id_ua", "offset_p_mv", "gm_p_us", "id_p_ua"]
     for name in names:
         lacking = [path.parent.name for path, figures in zip(runs, samples) if name not in figures]
         if lacking:

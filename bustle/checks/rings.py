@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bustle.params import CELLS, LAYERS, RULES
+from bustle.params import CELLS, LAYERS, RULES, ResistorArray
 
 # conductors from poly up; each via joins the metals on either side
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
@@ -452,6 +452,8 @@ def judge(cell, params, owned):
     if top.bbox().empty():
         return ["empty cell: it holds no shapes"]
     flat = Cell(layout, top, owned)
+    if isinstance(params, ResistorArray):
+        return resistor_problems(flat, params, pin_points(cell, params.rail))
     if flat.gates.is_empty():
         return ["no devices: no GatPoly over Activ outside its registered cells"]
 
@@ -466,6 +468,38 @@ def judge(cell, params, owned):
     if hasattr(params, "dummy_w"):
         dummy_size = (round(params.dummy_w / layout.dbu), round(params.dummy_l / layout.dbu))
     return problems + dummy_problems(flat, rail_poly, rail_diffusion, dummy_size)
+
+
+def resistor_problems(cell, params, pins):
+    """Ring around a resistor array's bodies, and dummy bodies on the rail at both ends of its row."""
+    bodies = cell.regions["polyres"]
+    if bodies.is_empty():
+        return ["no devices: no resistor body (PolyRes) in the cell"]
+
+    # the bodies stand in for gates, so the ring must close around them
+    cell.gates = bodies
+    problems, judge_dummies = ring_problems(cell, params.ring, params.rail, pins)
+    if not judge_dummies:
+        return problems
+
+    row = list(bodies.each())
+    spread = bodies.bbox()
+    along = (lambda box: box.center().x) if spread.width() >= spread.height() else (lambda box: box.center().y)
+    row.sort(key=lambda polygon: along(polygon.bbox()))
+    if len(row) < 2 * params.dummies + 1:
+        return problems + [f"dummy missing: {len(row)} resistor bodies cannot hold {params.dummies} dummies"
+                           " at each end and a unit between"]
+    rail_poly = cell.net_shapes(cell.pin_nets(pins), cell.layers["gatpoly"])
+    ends = [(row[index], row[params.dummies]) for index in range(params.dummies)]
+    ends += [(row[-1 - index], row[-1 - params.dummies]) for index in range(params.dummies)]
+    for dummy, unit in ends:
+        box = dummy.bbox()
+        if rail_poly.interacting(db.Region(dummy)).is_empty():
+            problems.append(f"dummy missing at {where(box, cell.dbu)}: the end resistor body is not on {params.rail}")
+        elif (box.width(), box.height()) != (unit.bbox().width(), unit.bbox().height()):
+            problems.append(f"dummy missing at {where(box, cell.dbu)}: the end body is {um(box.width(), cell.dbu)}"
+                            f" x {um(box.height(), cell.dbu)} um, unlike the units")
+    return problems
 
 
 def gates_in(layout, cell):

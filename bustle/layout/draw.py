@@ -54,8 +54,8 @@ def pcell(cell, name, parameters, x, y, rotation=0):
 
 def cut_array(cell, cut, x1, y1, x2, y2, margin_x, margin_y):
     """Centred array of contacts or vias inside a box, kept margin_x and margin_y from its edges."""
-    size = RULES["cont_size"] if cut == "cont" else RULES["via1_size"]
-    space = RULES["cont_space"] if cut == "cont" else RULES["via1_space"]
+    size = RULES[f"{cut}_size"]
+    space = RULES[f"{cut}_space"]
     pitch = size + space
     columns = int((x2 - x1 - 2 * margin_x - size) / pitch + 1e-6) + 1
     rows = int((y2 - y1 - 2 * margin_y - size) / pitch + 1e-6) + 1

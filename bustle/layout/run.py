@@ -6,13 +6,14 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from bustle.params import LAYERS, CascodeStack, DiffPair, GuardRing, TrimMirror, lookup  # noqa: E402
-from bustle.layout import ring, stack, trimmirror  # noqa: E402
+from bustle.params import (LAYERS, CapacitorArray, CascodeStack, DiffPair, GuardRing, ResistorArray,  # noqa: E402
+                           TrimMirror, lookup)
+from bustle.layout import carray, rarray, ring, stack, trimmirror  # noqa: E402
 from bustle.layout.draw import new_layout  # noqa: E402
 
 DRAWERS = {TrimMirror: trimmirror.draw, GuardRing: ring.draw, DiffPair: stack.draw_pair,
-           CascodeStack: stack.draw_cascode}
-PIN_LAYERS = {LAYERS["metal1_pin"], LAYERS["metal2_pin"]}
+           CascodeStack: stack.draw_cascode, ResistorArray: rarray.draw, CapacitorArray: carray.draw}
+PIN_LAYERS = {LAYERS["metal1_pin"], LAYERS["metal2_pin"], LAYERS["metal5_pin"], LAYERS["topmetal1_pin"]}
 
 
 def flatten_kit(cell):

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from fractions import Fraction
 
 GRID = 0.005
 
@@ -19,11 +20,16 @@ LAYERS = {
     "metal4": (50, 0),
     "via4": (66, 0),
     "metal5": (67, 0),
+    "metal5_pin": (67, 2),
+    "mim": (36, 0),
+    "vmim": (129, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "topmetal1_pin": (126, 2),
     "topvia2": (133, 0),
     "topmetal2": (134, 0),
     "nwell": (31, 0),
+    "polyres": (128, 0),
 }
 
 # rule values the layout scripts draw to (um)
@@ -62,6 +68,20 @@ RULES = {
     "nwell_to_nactiv": 0.31,
     "nwell_over_ntap": 0.24,
     "ntap_width": 1.0,
+    "m5_over_topvia1": 0.1,
+    "mim_space": 0.6,
+    "m5_over_mim": 0.6,
+    "topmetal1_to_mim": 0.6,
+    "topvia1_size": 0.42,
+    "topvia1_space": 0.42,
+    "topmetal1_over_topvia1": 0.42,
+    "topmetal1_width": 1.64,
+    "topmetal1_space": 1.64,
+    "topvia2_size": 0.9,
+    "topmetal1_over_topvia2": 0.5,
+    "topmetal2_over_topvia2": 0.5,
+    "topmetal2_width": 2.0,
+    "topmetal2_space": 2.0,
 }
 
 
@@ -206,6 +226,83 @@ class CascodeStack(Polarised):
         return ["gate", "cascode_gate", "mid", "out", self.rail]
 
 
+@dataclass(frozen=True)
+class ResistorArray:
+    w: float = 5.0
+    l: float = 20.0
+    units: int = 16
+    connection: str = "series"
+    dummies: int = 1
+    ring_width: float = 0.5
+
+    def __post_init__(self):
+        if self.connection not in ("series", "parallel"):
+            raise ValueError(f"connection must be series or parallel, not {self.connection!r}")
+
+    @property
+    def name(self):
+        kind = "s" if self.connection == "series" else "p"
+        return (f"rarray_{kind}{self.units}_w{number(self.w)}_l{number(self.l)}_d{self.dummies}"
+                f"_g{number(self.ring_width)}")
+
+    @property
+    def ring(self):
+        return "p"
+
+    @property
+    def rail(self):
+        return "vss"
+
+    @property
+    def taps(self):
+        return [f"t{index}" for index in range(self.units + 1)]
+
+    @property
+    def ports(self):
+        ends = self.taps if self.connection == "series" else ["a", "b"]
+        return [*ends, self.rail]
+
+
+@dataclass(frozen=True)
+class CapacitorArray:
+    """Square cmim units in rows x columns, each column of one group, inside rings of shorted dummy units."""
+    unit: float = 7.4
+    rows: int = 2
+    pattern: str = "abbabaab"
+    dummies: int = 1
+
+    # no tap ring, and the dummies sit on the common bottom plate
+    ring = None
+    rail = "bottom"
+
+    def __post_init__(self):
+        if not self.pattern or set(self.pattern) != {"a", "b"}:
+            raise ValueError(f"pattern {self.pattern!r} must hold both groups a and b and nothing else")
+        if self.rows < 1 or self.dummies < 1:
+            raise ValueError("an array needs at least one active row and one ring of dummies")
+        if self.centre("a") != self.centre("b"):
+            raise ValueError(f"pattern {self.pattern!r} is not common-centroid: a at column "
+                             f"{float(self.centre('a')):g}, b at {float(self.centre('b')):g}")
+
+    @property
+    def name(self):
+        return f"carray_u{number(self.unit)}_r{self.rows}_{self.pattern}_d{self.dummies}"
+
+    def columns(self, group):
+        return [index for index, letter in enumerate(self.pattern) if letter == group]
+
+    def centre(self, group):
+        columns = self.columns(group)
+        return Fraction(sum(columns), len(columns))
+
+    def units(self, group):
+        return len(self.columns(group)) * self.rows
+
+    @property
+    def ports(self):
+        return ["top_a", "top_b", "bottom"]
+
+
 # signed-off cells
 CELLS = {}
 
@@ -226,6 +323,8 @@ PAIR_N = register(DiffPair(polarity="n"))
 PAIR_P = register(DiffPair(polarity="p", l=0.5, ring_width=1.0))
 CASCODE_N = register(CascodeStack(polarity="n"))
 CASCODE_P = register(CascodeStack(polarity="p", lower_w=2.5, upper_w=4.0, ring_width=1.0))
+RARRAY_LADDER = register(ResistorArray(w=5.0, l=20.0, units=16, connection="series"))
+CARRAY_PAIR = register(CapacitorArray(unit=7.4, rows=2, pattern="abbabaab", dummies=1))
 
 
 def lookup(name):

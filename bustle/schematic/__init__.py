@@ -3,9 +3,11 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-from bustle.params import CascodeStack, DiffPair, GuardRing, TrimMirror, lookup
+from bustle.params import CapacitorArray, CascodeStack, DiffPair, GuardRing, ResistorArray, TrimMirror, lookup
+from bustle.schematic.carray import capacitor_array
 from bustle.schematic.cascode import cascode_stack
 from bustle.schematic.pair import diff_pair
+from bustle.schematic.rarray import resistor_array
 from bustle.schematic.ring import guard_ring
 from bustle.schematic.trimmirror import trim_mirror
 
@@ -19,6 +21,10 @@ def generator(params):
         return diff_pair(params)
     if isinstance(params, CascodeStack):
         return cascode_stack(params)
+    if isinstance(params, ResistorArray):
+        return resistor_array(params)
+    if isinstance(params, CapacitorArray):
+        return capacitor_array(params)
     raise TypeError(f"no schematic generator for {type(params).__name__}")
 
 

@@ -28,3 +28,7 @@ def add_rows(module, polarity, plan, nets, size_of, nets_of, rail):
             inner, gate = nets_of(row.kind, label)
             module.add(pair(d=nets[inner], g=nets[gate], s=outer, b=rail), name=f"{row.name}_{index}")
         module.add(dummy(d=outer, g=rail, s=rail, b=rail), name=f"{row.name}_dummy_right")
+
+
+def rppd(width, length):
+    return h.ThreeTerminalResistor(model="rppd", w=width * µ, l=length * µ)
