@@ -320,7 +320,7 @@ An edge at 0 or at VDD is the end of the sweep: the current never left the 1 % b
 
 Every binding row holds over the samples with a margin of at least 0.38 LSB on the steps, 106 mV on the window and 42 kOhm on Rout.
 
-Three stretch rows judge the full-scale error over the same 30 samples. ``mirror_fullscale_mc`` asks every sample to lie within +-5 % and is met, because the 30 of this run lay between -4.57 and 4.55 %. ``mirror_fullscale_n_3sigma`` and ``mirror_fullscale_p_3sigma`` ask the same of the mean +- 3 sigma of each mirror. The PMOS mirror's is -2.87 to 1.81 % and is met. The NMOS mirror's is -8.01 to 6.30 % (sigma 2.38 %), so it misses, and ``signoff/pending`` lists the miss. About one NMOS sample in 30 can be expected beyond +-5 %, and this draw of 30 holds none. The spread is common to every code (code 0 and code 7 move together), so it comes from the reference side. The kit gives lv NMOS a threshold mismatch of 3.9 mV um over the square root of the gate area, so the reference pair of 2 x 1.25 x 0.5 um (1.25 um2) has 3.5 mV of sigma, and at its gm/Id of 7.6 that is 2.7 % of current, which is the spread seen. A larger reference at the same W/L would reduce it as the square root of its area: a reference and units at 2.5/1.0 um fingers would halve it to about 1.3 %, at about 290 um2 more of mirror rows. The PMOS reference has 2.2 mV um and twice the area, which gives its 0.8 %. The LNA's trim and the self-tuning loop absorb a full-scale error of this size, so the smaller reference is kept.
+Three stretch rows judge the full-scale error over the same 30 samples. ``mirror_fullscale_mc`` asks every sample to lie within +-5 % and is met, because the 30 of this run lay between -4.57 and 4.55 %. ``mirror_fullscale_n_3sigma`` and ``mirror_fullscale_p_3sigma`` ask the same of the mean +- 3 sigma of each mirror. The PMOS mirror's is -2.87 to 1.81 % and is met. The NMOS mirror's is -8.01 to 6.30 % (sigma 2.38 %), so it misses, and ``signoff/pending`` lists the miss. About one NMOS sample in 30 can be expected beyond +-5 %, and this draw of 30 holds none. A longer run, ``signoff sim signoff/primitives.toml mirror --samples 300``, completed all 300 samples. Over them the NMOS mirror's full-scale error spans -6.38 to 8.49 % with a sigma of 2.53 % (mean +- 3 sigma -8.02 to 7.16 %), and 17 of the 300 lie beyond +-5 %. The PMOS mirror's spans -2.93 to 1.44 % with a sigma of 0.75 %. The sigma of 1.86 % that this run prints for ``fullscale_err_pct`` pools the two mirrors' 600 values. The spread is common to every code (code 0 and code 7 move together), so it comes from the reference side. The kit gives lv NMOS a threshold mismatch of 3.9 mV um over the square root of the gate area, so the reference pair of 2 x 1.25 x 0.5 um (1.25 um2) has 3.5 mV of sigma, and at its gm/Id of 7.6 that is 2.7 % of current, which is the spread seen. A larger reference at the same W/L would reduce it as the square root of its area: a reference and units at 2.5/1.0 um fingers would halve it to about 1.3 %, at about 290 um2 more of mirror rows. The PMOS reference has 2.2 mV um and twice the area, which gives its 0.8 %. The LNA's trim and the self-tuning loop absorb a full-scale error of this size, so the smaller reference is kept.
 
 .. list-table:: Supply and temperature crossings, code 7 at VDD/2 (mA), least window margin and least Rout
    :header-rows: 1
