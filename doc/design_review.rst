@@ -8,21 +8,7 @@ current is set by a 3-bit trim mirror, which makes the gain trimmable. In
 release 3 an RF power detector, a 4-bit flash ADC and a self-tuning loop choose
 the trim code on chip.
 
-At this step the repository skeleton, the NMOS and PMOS 3-bit trim mirrors and
-the standalone guard ring with dummies are built and run through
-``signoff run signoff/primitives.toml``. The trim mirrors are regulated-cascode
-current sources whose output compliance and output resistance are rows of the
-configuration, run at the three corners, over 30 samples and at the supply and
-temperature crossings. The verdict is OPEN while the extraction of the p-tap
-ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet
-of the primitives gives the reason). The ``mirror`` testbench
-(``benches/mirror.sp`` with the post script ``bustle/bench/mirror.py``) and the
-ring and dummy check (``bustle/checks/rings.py``, run by ``make check-rings``)
-run with them. Nothing of the LNA, the detector or the ADC is built yet. A row
-whose cover comes from a later step stays on ``signoff/pending`` until that
-step is done. The steps are named as in the plan (section Order of work): LNA
-study, LNA schematic benches, LNA layout with its faults, corner crossings and
-self-tuning.
+The primitives are built and run through ``signoff run signoff/primitives.toml``: the NMOS and PMOS 3-bit trim mirrors, the differential pairs, the cascode stacks, the rppd reference ladder, the cmim ratio pair and the standalone guard ring with dummies. The verdict is OPEN while the extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet of the primitives gives the reason). The LNA study (the page *LNA study*) compared three LNA forms at the schematic level, with the kit's device tables and the hand analysis of ``bustle/analysis``, and chose the noise-cancelling form. The LNA top cell, its signoff benches and its layout, the detector and the ADC are not built yet. A row whose cover comes from a later step stays on ``signoff/pending`` until that step is done. The steps are named as in the plan (section Order of work): LNA schematic benches, LNA layout with its faults, corner crossings and self-tuning.
 
 Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
 are the cases of the second review of the plan. These four cases were found by
@@ -61,8 +47,11 @@ Findings
        MIM bottom plate. Output devices run at 25 uA/um or more with both gates
        AC-coupled, the calibration target is 11.5 dB, and f_X must reach
        2.5 GHz at ss_hot.
-     - LNA study (C_X budget and f_X at ss_hot), then ``bw_3db`` in the LNA
-       schematic benches. On ``signoff/pending`` until then.
+     - LNA study: fT from an ``.ac`` run in the kit's tables, held to gm / (2 pi Cgg)
+       in ``tests/test_devices.py``; C_X term by term in ``pole_at_x``
+       (``tests/test_lna_analysis.py``); bandwidth of each form at three
+       corners (2.41 GHz at ss_hot for the chosen form). ``bw_3db`` in the
+       LNA schematic benches, on ``signoff/pending`` until then.
    * - 2
      - NF of the plain cascade at ss_hot
      - The common-gate input stage alone reaches 5.23 dB at ss_hot (5.53 dB in
@@ -74,8 +63,10 @@ Findings
        termination included. The study compares the plain cascade, a
        gm-boosted common gate and a noise-cancelling form. Every mirror gate
        that feeds the signal path has an RC filter of a few MHz.
-     - LNA study (NF budget per form at ss_hot), then ``nf_1g`` in the LNA
-       schematic benches. On ``signoff/pending`` until then.
+     - LNA study: NF per form at three corners with each device's share and
+       the hand terms; the plain cascade misses with 6.00 dB at ss_hot and the
+       chosen form reaches 4.51 dB. ``nf_1g`` in the LNA schematic benches, on
+       ``signoff/pending`` until then.
    * - 3
      - X as a voltage node
      - A resistive load lets X swing 5 to 6 times the input, which gives an
@@ -84,8 +75,10 @@ Findings
      - high
      - v_x/v_in is a budgeted figure, and every form is judged on NF,
        bandwidth and IIP3 together at ss_hot.
-     - LNA study (v_x/v_in and two-tone IIP3 per form at ss_hot), then
-       ``iip3`` in the LNA schematic benches. On ``signoff/pending`` until
+     - LNA study: two-tone IIP3 per form at three corners; the plain cascade
+       gives -8.3 dBm and the gm-boosted form -12.9 dBm at ss_hot, the chosen
+       form -0.6 dBm; ``cascaded_vip3`` with v_x/v_in in the hand analysis.
+       ``iip3`` in the LNA schematic benches, on ``signoff/pending`` until
        then.
    * - 4
      - W/2 fault cannot fail S11
@@ -96,9 +89,11 @@ Findings
      - The plan no longer states that W/2 halves the current. No fix for the
        S11 entry, because the match is not weakened to catch a fault. The
        entry stays and is listed as a known miss (see below).
-     - LNA study (W/2 case per form), then both fault entries in the LNA
-       layout step, where ``spec:nf_1g`` gates CI. On ``signoff/pending``
-       until then.
+     - LNA study: M1 at half width in each form at tt and ss_hot; S11 stays
+       at -12.1 dB or better in every form, and NF on the chosen form rises
+       only to 4.81 dB at ss_hot, so on its schematic neither entry fails. Both
+       fault entries come with the LNA layout and are on
+       ``signoff/pending``.
    * - 5
      - NF testbench reads wrong
      - A resistor with ``temp=16.85`` is a 317 K source, so a true 5.25 dB
@@ -119,8 +114,11 @@ Findings
      - The trim mirror is the one owner. The PMOS output gate is biased from
        it (or the trim legs form the PMOS output device), and the NMOS follows
        through its rppd feedback at DC.
-     - LNA study, with a run at every code and corner that checks saturation.
-       On ``signoff/pending`` until then.
+     - LNA study: the output stage with the NMOS trim mirror as the one owner,
+       the ``op`` bench at every code and corner, and the forms' tests, which
+       hold the signal path saturated at codes 0 and 7. The trim mirror's own
+       reference cascode works under VDS,sat at the LNA's reduced reference,
+       which is on ``signoff/pending``.
    * - 7
      - Detector too weak for a 50 mV LSB
      - The bare detector gives 17 mV/dB near -7 dBm output and 45 mV/dB near
@@ -142,8 +140,10 @@ Findings
      - medium
      - The crossings add ss at -40 C and 1.14 V and ff at -40 C and 1.26 V.
        ``bustle/analysis`` checks the headroom of every stacked path there.
-     - LNA study (headroom check), then the corner crossings. On
-       ``signoff/pending`` until then.
+     - LNA study: the ``op`` bench at every code at ss, -40 C and 1.14 V for
+       each form (least signal-path margin 0.131 V on the chosen form's M1),
+       and ``headroom`` in ``bustle/analysis``. The other crossings, on
+       ``signoff/pending``.
    * - 9
      - CI time and ngspice threads
      - A transient of 200 PSP devices over 10,000 points took 68 s of CPU, and
