@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from bustle.bench import carray_hand
+from bustle.bench import carray_hand, handcheck
 from bustle.bench.carray import TABLE, folder_figures
 from bustle.bench.carray_hand import (CORNERS, DECK, SECTIONS, coefficients, hand, main, outside, simulate,
                                       unit_capacitance)
@@ -61,7 +61,7 @@ def test_main_prints_the_table(tmp_path, capsys):
 def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, fault, says):
     deck = DECK.read_text()
     if fault == "no_netlist":
-        monkeypatch.setattr(carray_hand, "NETLISTS", tmp_path / "empty")
+        monkeypatch.setattr(handcheck, "NETLISTS", tmp_path / "empty")
     elif fault == "no_ngspice":
         monkeypatch.setenv("PATH", str(tmp_path))
     elif fault == "no_cell":

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bustle.bench import rarray_hand
+from bustle.bench import handcheck, rarray_hand
 from bustle.bench.handcheck import BANDS, HandCheckError, kit
 from bustle.bench.rarray_hand import (DECK, hand, kit_parameters, main, outside, simulate,
                                       unit_resistance)
@@ -55,7 +55,7 @@ def test_main_prints_the_table(tmp_path, capsys):
 def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, fault, says):
     deck = DECK.read_text()
     if fault == "no_netlist":
-        monkeypatch.setattr(rarray_hand, "NETLISTS", tmp_path / "empty")
+        monkeypatch.setattr(handcheck, "NETLISTS", tmp_path / "empty")
     elif fault == "no_ngspice":
         monkeypatch.setenv("PATH", str(tmp_path))
     elif fault == "no_cell":

@@ -1,16 +1,14 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
 from bustle.bench.carray import TABLE, TableError, folder_figures
-from bustle.bench.handcheck import TEMP, HandCheckError, kit, outside, run_deck, table
+from bustle.bench.handcheck import TEMP, HandCheckError, kit, outside, run_cell_deck, table
 from bustle.bench.models import assignments, read_lines, section
 from bustle.params import CARRAY_PAIR
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "carray.sp"
-NETLISTS = ROOT / "build" / "netlist"
 CELL = CARRAY_PAIR
 CORNERS = "cornerCAP.lib"
 DEVICE = "cap_cmim"
@@ -86,22 +84,8 @@ def unit_capacitance(area, perimeter, side):
 
 def simulate(folder):
     """Run the bench deck on the schematic netlist at tt in folder."""
-    if shutil.which("ngspice") is None:
-        raise HandCheckError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # a failed run must not leave the table of an earlier one behind
-    (folder / TABLE).unlink(missing_ok=True)
-
-    netlist = NETLISTS / f"{CELL.name}.spice"
-    if not netlist.is_file():
-        raise HandCheckError(f"netlist {netlist} is missing; build it with make netlists")
-    deck = DECK.read_text()
-    if f" {CELL.name}\n" not in deck:
-        raise HandCheckError(f"{DECK.name} does not instantiate {CELL.name}")
-    header = [f".lib {kit() / 'models' / CORNERS} {SECTIONS[0]}", f".temp {TEMP}", f".include {netlist}"]
-    run_deck(folder, deck, header)
+    header = [f".lib {kit() / 'models' / CORNERS} {SECTIONS[0]}", f".temp {TEMP}"]
+    run_cell_deck(folder, DECK, CELL.name, TABLE, header)
 
 
 def hand(folder, models=None):

@@ -161,6 +161,25 @@ def run_deck(folder, deck, header):
         raise HandCheckError(f"ngspice failed in {folder} (exit {result.returncode}): {' '.join(errors[:3])}")
 
 
+def run_cell_deck(folder, deck_path, cell, table, header):
+    """Run a bench deck on one cell's schematic netlist in folder, after the header's model lines.
+
+    A failed run must not leave the table of an earlier one behind, so the table is removed first.
+    """
+    if shutil.which("ngspice") is None:
+        raise HandCheckError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / table).unlink(missing_ok=True)
+    netlist = NETLISTS / f"{cell}.spice"
+    if not netlist.is_file():
+        raise HandCheckError(f"netlist {netlist} is missing; build it with make netlists")
+    deck = Path(deck_path).read_text()
+    if f" {cell}\n" not in deck:
+        raise HandCheckError(f"{Path(deck_path).name} does not instantiate {cell}")
+    run_deck(folder, deck, [*header, f".include {netlist}"])
+
+
 def hand(folder, parts):
     """Hand figures and their simulated partners for every cell, from the op and the sweeps in folder."""
     folder = Path(folder)

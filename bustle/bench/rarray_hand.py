@@ -1,16 +1,14 @@
 import re
-import shutil
 import sys
 from pathlib import Path
 
-from bustle.bench.handcheck import TEMP, VDD, HandCheckError, kit, outside, run_deck, table
+from bustle.bench.handcheck import TEMP, VDD, HandCheckError, kit, outside, run_cell_deck, table
 from bustle.bench.models import assignments, read_lines, section, subcircuit
 from bustle.bench.rarray import TABLE, TableError, folder_figures
 from bustle.params import RARRAY_LADDER
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "rarray.sp"
-NETLISTS = ROOT / "build" / "netlist"
 CORNER_LIBRARY = "cornerRES.lib"
 SECTION = "res_typ"
 
@@ -64,22 +62,8 @@ def unit_resistance(parameters, w, l):
 
 
 def simulate(folder):
-    if shutil.which("ngspice") is None:
-        raise HandCheckError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # a failed run must not leave the table of an earlier one behind
-    (folder / TABLE).unlink(missing_ok=True)
-    netlist = NETLISTS / f"{RARRAY_LADDER.name}.spice"
-    if not netlist.is_file():
-        raise HandCheckError(f"netlist {netlist} is missing; build it with make netlists")
-    deck = DECK.read_text()
-    if f" {RARRAY_LADDER.name}\n" not in deck:
-        raise HandCheckError(f"{DECK.name} does not instantiate {RARRAY_LADDER.name}")
-    header = [f".lib {kit() / 'models' / CORNER_LIBRARY} {SECTION}", f".temp {TEMP}", f".param vdd={VDD}",
-              f".include {netlist}"]
-    run_deck(folder, deck, header)
+    header = [f".lib {kit() / 'models' / CORNER_LIBRARY} {SECTION}", f".temp {TEMP}", f".param vdd={VDD}"]
+    run_cell_deck(folder, DECK, RARRAY_LADDER.name, TABLE, header)
 
 
 def hand(folder, models=None):
