@@ -3,9 +3,9 @@ import shutil
 
 import pytest
 
-from bustle.bench import carray_hand, handcheck
+from bustle.bench import carray_hand
 from bustle.bench.carray import TABLE, folder_figures
-from bustle.bench.carray_hand import (CORNERS, DECK, SECTIONS, coefficients, hand, main, outside, simulate,
+from bustle.bench.carray_hand import (CORNERS, SECTIONS, coefficients, hand, main, outside, simulate,
                                       unit_capacitance)
 from bustle.bench.handcheck import HandCheckError, kit, ratio
 from bustle.params import CARRAY_PAIR, CapacitorArray
@@ -50,40 +50,6 @@ def test_main_prints_the_table(tmp_path, capsys):
     assert output.startswith("tt, 27 C, cap_typ")
     for term in ["CJ (fF/um2)", "CJSW (aF/um)", "unit (fF)", "c_a_ff", "c_b_ff"]:
         assert f"\n{term} " in output
-
-
-@pytest.mark.parametrize("fault, says", [
-    ("no_netlist", "netlist .* is missing"),
-    ("no_ngspice", "ngspice is not on PATH"),
-    ("no_cell", "does not instantiate"),
-    ("unknown_device", "ngspice failed"),
-])
-def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, fault, says):
-    deck = DECK.read_text()
-    if fault == "no_netlist":
-        monkeypatch.setattr(handcheck, "NETLISTS", tmp_path / "empty")
-    elif fault == "no_ngspice":
-        monkeypatch.setenv("PATH", str(tmp_path))
-    elif fault == "no_cell":
-        deck = deck.replace(f" {CARRAY_PAIR.name}\n", " carray_nokit\n")
-    else:
-        deck = deck.replace("vbottom bottom 0 dc 0\n", "vbottom bottom 0 dc 0\nxstray bottom 0 cap_cmimx\n")
-    (tmp_path / "carray.sp").write_text(deck)
-    monkeypatch.setattr(carray_hand, "DECK", tmp_path / "carray.sp")
-    with pytest.raises(HandCheckError, match=says):
-        simulate(tmp_path / "run")
-    assert not (tmp_path / "run" / TABLE).exists()
-
-
-def test_failed_run_leaves_no_table_of_an_earlier_one(tmp_path, monkeypatch):
-    deck = DECK.read_text().replace("vbottom bottom 0 dc 0\n", "vbottom bottom 0 dc 0\nxstray bottom 0 cap_cmimx\n")
-    (tmp_path / "carray.sp").write_text(deck)
-    monkeypatch.setattr(carray_hand, "DECK", tmp_path / "carray.sp")
-    (tmp_path / "run").mkdir()
-    write_table(tmp_path / "run")
-    with pytest.raises(HandCheckError, match="ngspice failed"):
-        simulate(tmp_path / "run")
-    assert not (tmp_path / "run" / TABLE).exists()
 
 
 # the coefficients from the kit's files

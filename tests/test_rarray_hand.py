@@ -3,10 +3,8 @@ import shutil
 import numpy as np
 import pytest
 
-from bustle.bench import handcheck, rarray_hand
 from bustle.bench.handcheck import BANDS, HandCheckError, kit
-from bustle.bench.rarray_hand import (DECK, hand, kit_parameters, main, outside, simulate,
-                                      unit_resistance)
+from bustle.bench.rarray_hand import hand, kit_parameters, main, outside, simulate, unit_resistance
 from bustle.params import RARRAY_LADDER
 from test_rarray_bench import LOW, UNITS, table, write
 
@@ -44,32 +42,6 @@ def test_main_prints_the_table(tmp_path, capsys):
     output = capsys.readouterr().out
     assert output.startswith("tt, 27 C, res_typ")
     assert "\nunit_ohm " in output and "\ncurrent_ua " in output and "\nrz each end (Ohm) " in output
-
-
-@pytest.mark.parametrize("fault, says", [
-    ("no_netlist", "netlist .* is missing"),
-    ("no_ngspice", "ngspice is not on PATH"),
-    ("no_cell", "does not instantiate"),
-    ("unknown_model", "ngspice failed"),
-])
-def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, fault, says):
-    deck = DECK.read_text()
-    if fault == "no_netlist":
-        monkeypatch.setattr(handcheck, "NETLISTS", tmp_path / "empty")
-    elif fault == "no_ngspice":
-        monkeypatch.setenv("PATH", str(tmp_path))
-    elif fault == "no_cell":
-        deck = deck.replace(f" {RARRAY_LADDER.name}\n", " rarray_other\n")
-    else:
-        deck = deck.replace("vss vss 0 0\n", "vss vss 0 0\nxstray t8 vss rppdx w=5u l=20u\n")
-    (tmp_path / "rarray.sp").write_text(deck)
-    monkeypatch.setattr(rarray_hand, "DECK", tmp_path / "rarray.sp")
-    (tmp_path / "run").mkdir()
-    write(tmp_path / "run")
-    with pytest.raises(HandCheckError, match=says):
-        simulate(tmp_path / "run")
-    if fault == "unknown_model":
-        assert not (tmp_path / "run" / "rarray.txt").exists()
 
 
 # kit parameters

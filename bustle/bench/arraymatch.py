@@ -3,11 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from bustle.bench.handcheck import HandCheckError, kit, table
 from bustle.bench.models import pairs, read_lines, subcircuit
-from bustle.bench.pelgrom import PelgromError, outside, read_samples, read_text, read_values
+from bustle.bench.pelgrom import PelgromError, check_bounds, outside, read_samples, read_text, read_values
 from bustle.bench.rarray_hand import kit_parameters
 from bustle.params import CARRAY_PAIR, RARRAY_LADDER
 
@@ -115,10 +113,7 @@ def compare(folder, bench, estimate):
     row = ROWS[bench]
     corner, count, netlist, bounds = read_values(read_text(Path(folder) / "values.csv"), row, "%")
     figures = read_samples(folder, corner, count, bench, [FIGURE])[FIGURE]
-    mean, sigma = float(np.mean(figures)), float(np.std(figures, ddof=1))
-    for bound, ours in zip(bounds, [mean - 3 * sigma, mean + 3 * sigma]):
-        if not math.isclose(bound, ours, rel_tol=1e-6, abs_tol=1e-6):
-            raise MatchError(f"values.csv gives {bound:.6g} % for {row}, the sample logs {ours:.6g} %")
+    mean, sigma = check_bounds(bounds, figures, row, "%")
     terms = {name: value for name, value in estimate.items() if name != "ratio sigma (%)"}
     terms["sample mean (%)"] = mean
     return f"{corner}, {count} samples, {netlist} netlists", {

@@ -167,6 +167,15 @@ def read_samples(folder, corner, count, bench="pair", names=PAIR_FIGURES):
     return {name: np.array([figures[name] for figures in samples]) for name in names}
 
 
+def check_bounds(bounds, figures, row, unit):
+    """Fail unless the mean -+ 3 sigma that values.csv gives for a row is that of the sample logs' figures."""
+    mean, sigma = float(np.mean(figures)), float(np.std(figures, ddof=1))
+    for bound, ours in zip(bounds, [mean - 3 * sigma, mean + 3 * sigma]):
+        if not math.isclose(bound, ours, rel_tol=1e-6, abs_tol=1e-6):
+            raise PelgromError(f"values.csv gives {bound:.6g} {unit} for {row}, the sample logs {ours:.6g} {unit}")
+    return mean, sigma
+
+
 def compare(samples, parameters, fingers_per_device):
     """Terms of the estimate, and the estimate against the sample sigma, of each pair's offset (mV)."""
     results = {}
@@ -211,11 +220,7 @@ def main(folder):
     # the samples signoff judged, recomputed from each run's printed offset
     corner, count, netlist, bounds = read_values(read_text(Path(folder) / "values.csv"))
     samples = read_samples(folder, corner, count)
-    offsets = samples["offset_mv"]
-    mean, sigma = np.mean(offsets), np.std(offsets, ddof=1)
-    for bound, ours in zip(bounds, [mean - 3 * sigma, mean + 3 * sigma]):
-        if not math.isclose(bound, ours, rel_tol=1e-6, abs_tol=1e-6):
-            raise PelgromError(f"values.csv gives {bound:.6g} mV for {ROW}, the sample logs {ours:.6g} mV")
+    check_bounds(bounds, samples["offset_mv"], ROW, "mV")
 
     results = compare(samples, parameters, FINGERS_PER_DEVICE[netlist])
     print(f"{corner}, {count} samples, {netlist} netlists; hand is the Pelgrom estimate, simulated the samples\n"

@@ -1,0 +1,43 @@
+import pytest
+
+from bustle.bench import carray_hand, handcheck, rarray_hand
+from bustle.bench.handcheck import HandCheckError
+from bustle.params import CARRAY_PAIR, RARRAY_LADDER
+
+# each hand check's module, cell, its table, and a line that puts an unknown device in its deck
+BENCHES = {
+    "rarray": (rarray_hand, RARRAY_LADDER.name, "rarray.txt",
+               ("vss vss 0 0\n", "vss vss 0 0\nxstray t8 vss rppdx w=5u l=20u\n")),
+    "carray": (carray_hand, CARRAY_PAIR.name, "carray.txt",
+               ("vbottom bottom 0 dc 0\n", "vbottom bottom 0 dc 0\nxstray bottom 0 cap_cmimx\n")),
+}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("fault, says", [
+    ("no_netlist", "netlist .* is missing"),
+    ("no_ngspice", "ngspice is not on PATH"),
+    ("no_cell", "does not instantiate"),
+    ("unknown_device", "ngspice failed"),
+])
+def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, bench, fault, says):
+    module, cell, table, stray = BENCHES[bench]
+    deck = module.DECK.read_text()
+    if fault == "no_netlist":
+        monkeypatch.setattr(handcheck, "NETLISTS", tmp_path / "empty")
+    elif fault == "no_ngspice":
+        monkeypatch.setenv("PATH", str(tmp_path))
+    elif fault == "no_cell":
+        deck = deck.replace(f" {cell}\n", f" {bench}_nokit\n")
+    else:
+        assert stray[0] in deck
+        deck = deck.replace(*stray)
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    monkeypatch.setattr(module, "DECK", tmp_path / f"{bench}.sp")
+
+    # a table of an earlier run must not survive a failed one; without ngspice the folder is not touched
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / table).write_text("left by an earlier run\n")
+    with pytest.raises(HandCheckError, match=says):
+        module.simulate(tmp_path / "run")
+    assert (tmp_path / "run" / table).exists() is (fault == "no_ngspice")
