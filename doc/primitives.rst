@@ -16,6 +16,9 @@ Every figure on this page comes from ``signoff run signoff/primitives.toml`` (si
    * - ``trimmirror_p_w2p5_l0p5_r2_u8_f8_b3_s4x0p13_c12x0p13_a4x0p5x8_rh0p5x46_k3_g1``
      - 3888.0
      - window edge 0.846 V (at least 0.75); Rout 39.2 kOhm (at least 20); full-scale error -2.87 to 1.81 % at mean +- 3 sigma (stretch, +-5)
+   * - ``trimmirror_n_w0p5_l1p6_r2_u8_f2_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5``
+     - 2588.7
+     - no bench row; at its 6.6 uA reference, by hand on the schematic, steps 0.998 to 1.001 LSB and window edge 0.300 V at ss_hot (see its section)
    * - ``ring_p_w0p5_d2_1x0p5``
      - 16.9
      - no bench; pex open on a 'tool:' row
@@ -118,7 +121,7 @@ Layout
 
 Every device row is a line of two-finger devices of the kit's ``nmos`` or ``pmos`` PCell, abutted on their shared outer columns, with a one-finger dummy of the row's finger size at each end. The dummies' gates and far columns are on the rail. In the mirror and amplifier rows the near column is the rail too, so those dummies are shorted. In the switch, cascode and reference rows the near column is the row's outer net (``a`` or ``cr``), so those dummies are off devices on that net, and LVS compares them. The row plan (``bustle/params/placement.py``) gives every row's order and nets, and both the schematic generator and the layout script are built from it, so the two cannot disagree on a device or a dummy.
 
-The 61 mirror pairs are folded into three rows. The reference pair sits in the middle of the middle row, every other group is split between the middle row and the two outer rows, and the outer rows are each other's reverse, so every group (fixed, leg0, leg1, leg2) has its centroid at the reference pair in both dimensions. The two switch rows and the two cascode rows stand above the mirror rows, each switch row holding half of every group in reverse order of the other. The reference switch, the reference cascode and the amplifier row (the two amplifiers interleaved as ABBA) sit at the top, and the two ``rhigh`` loads stand upright at the right. Each cell sits in its own tap ring (p-tap on ``vss`` for the NMOS mirror, a 1 um n-tap on ``vdd`` in one NWell for the PMOS mirror). The PMOS cell also has two n-tap strips across its inside, joined to the ring, because its p+ Activ would otherwise lie more than 20 um from an n-tap (LU.a). Its loads lie in the NWell, so their bulk is ``vdd``.
+The 61 mirror pairs are folded into three rows. The reference pair sits in the middle of the middle row, every other group is split between the middle row and the two outer rows, and the outer rows are each other's reverse, so every group (fixed, leg0, leg1, leg2) has its centroid at the reference pair in both dimensions. The two switch rows and the two cascode rows stand above the mirror rows, both switch rows holding half of every group in one order that is symmetric about the row's centre, because one column wire runs through both rows. The reference switch, the reference cascode and the amplifier row (the two amplifiers interleaved as ABBA) sit at the top, and the two ``rhigh`` loads stand upright at the right. Each cell sits in its own tap ring (p-tap on ``vss`` for the NMOS mirror, a 1 um n-tap on ``vdd`` in one NWell for the PMOS mirror). The PMOS cell also has two n-tap strips across its inside, joined to the ring, because its p+ Activ would otherwise lie more than 20 um from an n-tap (LU.a). Its loads lie in the NWell, so their bulk is ``vdd``.
 
 Wiring
 ~~~~~~
@@ -400,6 +403,114 @@ where the cascode terms are summed over its pairs and R_a is the resistance at `
 The test holds Rout to 0.8 to 1.25 of the sweep and the headroom estimates to 0.67 to 1.5, so a factor of 2 or a swapped edge fails it. The headroom estimates lie high because the amplifier raises ``go`` as ``out`` falls, so the cascode keeps its current some way into triode, and the edge comes only when ``go`` nears the far rail. The hand Rout at tt on the schematics (77 and 85 kOhm) also lies near the extracted bench's 67 and 68 kOhm, which include the wiring.
 
 The arithmetic of the post script is compared with hand-worked tables in ``tests/test_mirror_bench.py``, and the deck itself is run there on ideal stand-ins with a known output resistance and compliance knee, whose window and Rout are worked in closed form.
+
+NMOS trim mirror for the LNA
+----------------------------
+
+The LNA's output stage feeds its NMOS trim mirror about 6.6 uA of reference, an eighth of the 50 uA that ``trimmirror_n_w1p25_l0p5_r2_u8_f8_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5`` was sized for. The amplifiers still hold ``a``, ``ar`` and ``cr`` at about 0.31 V, but the diode node ``iref`` falls to the units' VGS at 3.3 uA a finger, 0.36 V at tt for the 1.25/0.5 um fingers of that cell. Its reference cascode then has only about 55 mV across it and sits 65 to 69 mV under VDS,sat at the three corners. The cell ``trimmirror_n_w0p5_l1p6_r2_u8_f2_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5`` is the same circuit with units and reference of 0.5/1.6 um fingers and two fixed units. The longer, narrower fingers raise ``iref`` to 0.44 to 0.56 V over the corners, which puts every conducting device in saturation. With a ratio of 4, one LSB is 26.4 uA at 6.6 uA of reference, so the output runs from 52.8 uA at code 0 to 237.6 uA at code 7, a span of 4.5 to 1 where the fifteen-unit cells give 1.9 to 1. The switches, cascodes, amplifiers and loads are those of the signed-off NMOS cell.
+
+The row plan gives 12, 13 and 12 mirror pairs in the three mirror rows and 18 pairs in each switch and cascode row, with the reference pair at the centre as in the other cells. The wiring is sized by the same table at 25 uA a finger for 9 units (``out`` 1.8 mA on a 0.9 um track, the rail 1.9 mA on 0.65 um of stacked Metal1 and Metal2), which is about eight times the cell's own current. ``tests/test_layout.py`` holds the cell to that table. The cell's area is 2588.7 um2 (68.8 x 37.6 um). It is wider than the fifteen-unit cell because the 1.6 um fingers set the mirror rows' pitch.
+
+Operation at 6.6 uA
+~~~~~~~~~~~~~~~~~~~
+
+``benches/mirror_lna.sp`` ties ``gate`` to ``iref``, feeds ``iref`` with 6.6 uA, holds ``out`` at 0.75 V, where the LNA's PMOS diode sits, and takes an operating point at every code. It then sweeps ``out`` from 0 to VDD in 5 mV steps at code 7. The deck is no row of ``signoff/primitives.toml``. The figures below were made by running it on the schematic netlist with ``bustle.bench.handcheck.run_cell_deck``, one folder a corner under ``build/mirror_lna``, for ss_hot as follows (tt with ``mos_tt``, ``res_typ`` and 27 C, ff_cold with ``mos_ff``, ``res_bcs`` and -40 C)::
+
+    .venv/bin/python - <<'END'
+    from pathlib import Path
+    from bustle.bench.handcheck import NETLISTS, instances, kit, probe, run_cell_deck
+    from bustle.params import TRIM_MIRROR_LNA as cell
+
+    folder = Path("build/mirror_lna/ss_hot")
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = [name for name, _, model in instances((NETLISTS / f"{cell.name}.spice").read_text(), cell.name)
+               if model == "sg13_lv_nmos"]
+    (folder / "probes.sp").write_text(".save all\n" + "".join(
+        f".save {probe('xn', 'n', name, quantity)}\n" for name in devices for quantity in ("vds", "vdss", "ids")))
+    models = kit() / "models"
+    run_cell_deck(folder, "benches/mirror_lna.sp", cell.name, "mirror_lna.txt",
+                  [f".lib {models}/cornerMOSlv.lib mos_ss", f".lib {models}/cornerRES.lib res_wcs", ".temp 85",
+                   ".param vdd=1.2"])
+    END
+
+The currents are those of ``mirror_lna.txt``. The least VDS - VDS,sat is taken from ``op_0.txt`` to ``op_7.txt`` over every device that carries at least 1 % of the reference, so the switches, the dummies and the units of the legs that are off are left out. The window is the range of ``out`` over which the code-7 current stays within 1 % of its value at 0.75 V, and Rout is the slope over 0.75 V +- 50 mV.
+
+.. list-table:: Output current at 0.75 V (uA)
+   :header-rows: 1
+
+   * - code
+     - ideal
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 52.80
+     - 52.93
+     - 52.98
+     - 52.90
+   * - 1
+     - 79.20
+     - 79.35
+     - 79.40
+     - 79.32
+   * - 2
+     - 105.60
+     - 105.77
+     - 105.81
+     - 105.74
+   * - 3
+     - 132.00
+     - 132.17
+     - 132.21
+     - 132.14
+   * - 4
+     - 158.40
+     - 158.56
+     - 158.59
+     - 158.54
+   * - 5
+     - 184.80
+     - 184.95
+     - 184.96
+     - 184.94
+   * - 6
+     - 211.20
+     - 211.33
+     - 211.32
+     - 211.33
+   * - 7
+     - 237.60
+     - 237.71
+     - 237.67
+     - 237.72
+
+.. list-table:: Steps, saturation margin and window
+   :header-rows: 1
+
+   * - corner
+     - steps (LSB)
+     - least VDS - VDS,sat, every code (mV)
+     - window at code 7 (V)
+     - Rout at 0.75 V (kOhm)
+   * - tt
+     - 0.999 to 1.001
+     - 65.3, reference pair
+     - 0.284 to 1.2
+     - 2096
+   * - ss_hot
+     - 0.998 to 1.001
+     - 26.2, reference pair
+     - 0.300 to 1.2
+     - 1364
+   * - ff_cold
+     - 1.000 to 1.001
+     - 35.5, reference cascode
+     - 0.281 to 1.2
+     - 2879
+
+The least margin is the same at every code because it lies in the reference branch, which the code does not change. It is the reference pair when hot, whose VDS,sat grows with its overdrive while its drain stays at the amplifier's level, and the reference cascode when cold, where ``iref`` is lowest. The high edge at 1.2 V is the end of the sweep. At 0.75 V the output has about 0.45 V of room above the low edge at every corner.
+
+The same deck, run through ``bustle.bench.handcheck.run_deck`` with the netlist that ``signoff run signoff/primitives.toml --only drc,lvs,pex`` extracts (``build/signoff/primitives/netlists``) gives every current within 0.2 % of the schematic's, steps of 0.992 to 1.008 LSB and window low edges 2 mV higher. The deck was not run over mismatch or at the supply and temperature crossings.
 
 Guard ring with dummies
 -----------------------

@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import pytest
 
 from bustle.bench import carray_hand, handcheck, rarray_hand
-from bustle.bench.handcheck import HandCheckError
-from bustle.params import CARRAY_PAIR, RARRAY_LADDER
+from bustle.bench.handcheck import HandCheckError, kit, run_cell_deck
+from bustle.bench.mirror import figures, read_table
+from bustle.params import CARRAY_PAIR, RARRAY_LADDER, TRIM_MIRROR_LNA
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # each hand check's module, cell, its table, and a line that puts an unknown device in its deck
 BENCHES = {
@@ -41,3 +46,19 @@ def test_run_that_cannot_start_or_finish_fails(tmp_path, monkeypatch, bench, fau
     with pytest.raises(HandCheckError, match=says):
         module.simulate(tmp_path / "run")
     assert (tmp_path / "run" / table).exists() is (fault == "no_ngspice")
+
+
+def test_lna_mirror_deck_steps_every_code(tmp_path):
+    (tmp_path / "probes.sp").write_text(".save all\n")
+    models = kit() / "models"
+    header = [f".lib {models / 'cornerMOSlv.lib'} mos_tt", f".lib {models / 'cornerRES.lib'} res_typ", ".temp 27",
+              ".param vdd=1.2"]
+    run_cell_deck(tmp_path, ROOT / "benches" / "mirror_lna.sp", TRIM_MIRROR_LNA.name, "mirror_lna.txt", header)
+    iref, _, cell, currents = read_table((tmp_path / "mirror_lna.txt").read_text())
+    assert cell == TRIM_MIRROR_LNA.name
+    assert iref == pytest.approx(6.6e-6)
+    steps = figures(iref, TRIM_MIRROR_LNA, currents)
+    assert 0.95 < steps["step_min_lsb"] <= steps["step_max_lsb"] < 1.05
+    assert abs(steps["fullscale_err_pct"]) < 1
+    assert all((tmp_path / f"op_{code}.txt").stat().st_size for code in range(8))
+    assert (tmp_path / "sweep_lna.txt").stat().st_size

@@ -7,8 +7,9 @@ import pytest
 
 from dataclasses import fields, replace
 
-from bustle.params import (CARRAY_PAIR, CASCODE_N, CELLS, PAIR_N, RARRAY_LADDER, RING_P, TRIM_MIRROR_N, TRIM_MIRROR_P,
-                           CapacitorArray, CascodeStack, DiffPair, ResistorArray, TrimMirror, lookup, register)
+from bustle.params import (CARRAY_PAIR, CASCODE_N, CELLS, PAIR_N, RARRAY_LADDER, RING_P, TRIM_MIRROR_LNA,
+                           TRIM_MIRROR_N, TRIM_MIRROR_P, CapacitorArray, CascodeStack, DiffPair, ResistorArray,
+                           TrimMirror, lookup, register)
 from bustle.params.placement import (cascode_rows, common_centroid, pair_rows, point_symmetric, rows, split_rows,
                                      unit_pairs)
 
@@ -46,7 +47,7 @@ def test_every_parameter_is_in_the_name(params, field):
 
 
 def test_every_registered_cell_declares_its_ring():
-    assert TRIM_MIRROR_N.ring == "p" and TRIM_MIRROR_P.ring == "n"
+    assert TRIM_MIRROR_N.ring == TRIM_MIRROR_LNA.ring == "p" and TRIM_MIRROR_P.ring == "n"
     for params in CELLS.values():
         assert params.ring in ("p", "n", None)
         assert params.rail == {"p": "vss", "n": "vdd", None: params.rail}[params.ring]
@@ -72,15 +73,36 @@ def test_rows_hold_every_unit(params):
     assert mirror == {"ref": params.reference_fingers // 2, **unit_pairs(params)}
     assert switches == unit_pairs(params)
     assert cascodes == {"out": params.units * pairs}
-    assert unit_pairs(params) == {"fixed": 8 * pairs, "leg0": pairs, "leg1": 2 * pairs, "leg2": 4 * pairs}
+    assert unit_pairs(params) == {"fixed": params.fixed_units * pairs, "leg0": pairs, "leg1": 2 * pairs,
+                                  "leg2": 4 * pairs}
 
 
-def test_switch_rows_take_equal_shares_in_reverse_order():
-    first, second = split_rows({"a": 4, "b": 2}, 2)
-    assert first == second[::-1]
-    assert Counter(first) == {"a": 2, "b": 1}
+@pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
+def test_switch_rows_match_column_for_column(params):
+    switches = [row.labels for row in rows(params) if row.kind == "switch" and row.name != "refswitch"]
+    assert len(switches) == 2
+    assert switches[0] == switches[1] == switches[0][::-1]
+
+
+@pytest.mark.parametrize("counts, share", [({"a": 4, "b": 2}, {"a": 2, "b": 1}),
+                                           ({"a": 8, "b": 4, "c": 8, "d": 16}, {"a": 4, "b": 2, "c": 4, "d": 8})])
+def test_switch_rows_take_equal_shares_in_one_symmetric_order(counts, share):
+    # the second case has groups a and c tied for every slot, which a plain spread orders a before c
+    first, second = split_rows(counts, 2)
+    assert first == second == first[::-1]
+    assert Counter(first) == share
+
+
+@pytest.mark.parametrize("counts", [{"a": 3}, {"a": 2, "b": 2}])
+def test_switch_rows_that_cannot_be_split_fail(counts):
     with pytest.raises(ValueError):
-        split_rows({"a": 3}, 2)
+        split_rows(counts, 2)
+
+
+def test_lna_mirror_sizes():
+    assert TRIM_MIRROR_LNA.name == "trimmirror_n_w0p5_l1p6_r2_u8_f2_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5"
+    assert TRIM_MIRROR_LNA.units == 9 and TRIM_MIRROR_LNA.ratio == 4
+    assert list(CELLS).index(TRIM_MIRROR_LNA.name) == list(CELLS).index(TRIM_MIRROR_P.name) + 1
 
 
 def test_two_odd_groups_cannot_share_the_centre():
@@ -118,7 +140,7 @@ def test_schematic_ports_are_those_of_the_parameter_set(params):
 
 def test_primitives_configuration_lists_every_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert sorted(config["library"]["cells"]) == sorted(CELLS)
+    assert config["library"]["cells"] == list(CELLS)
 
 
 def netlist_devices(params):

@@ -3,29 +3,55 @@ import os
 import random
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from bustle.params import LAYERS, TRIM_MIRROR_N, TRIM_MIRROR_P
+from bustle.params import CELLS, LAYERS, TRIM_MIRROR_N, TRIM_MIRROR_P, TrimMirror
+from bustle.params.placement import rows
 from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
-MIRRORS = [TRIM_MIRROR_N, TRIM_MIRROR_P]
+MIRRORS = [params for params in CELLS.values() if isinstance(params, TrimMirror)]
 
 # wiring table at code 7 and 85 C (mA per um of width, mA per cut)
 DENSITY = {"metal1": 1.0, "metal2": 2.0}
 VIA1_CURRENT = 0.4
-OUT_CURRENT = 3.0
-RAIL_CURRENT = 3.1
-ROW_RAIL_CURRENT = 1.05
-OUT_WIDTH = {"metal2": 1.5}
-RAIL_WIDTH = {"metal1": 1.05, "metal2": 1.05}
 RAIL_LANDINGS = 3
 PIN_OFF_MIDDLE = 0.5
 
-OLD_AREA = {"n": 3055.0, "p": 3798.0}
+# a 50 uA reference on two fingers, so 25 uA a finger, and 50 uA for the amplifiers; the lna's mirror
+# runs from 6.6 uA but is held to the same basis, which its layout is sized for
+FINGER_CURRENT = 0.025
+AMPLIFIER_CURRENT = 0.05
+GRID = 0.05
+
+OLD_AREA = {TRIM_MIRROR_N.name: 3055.0, TRIM_MIRROR_P.name: 3798.0}
+
+
+@dataclass(frozen=True)
+class Table:
+    out_current: float
+    rail_current: float
+    row_rail_current: float
+    out_width: dict
+    rail_width: dict
+
+
+def table(params):
+    """Currents (mA) and widths (um) that a mirror's wiring must carry at code 7."""
+    out = params.units * params.unit_fingers * FINGER_CURRENT
+    rail = out + params.reference_fingers * FINGER_CURRENT + AMPLIFIER_CURRENT
+    row = max(len(row.labels) for row in rows(params) if row.kind == "mirror") * 2 * FINGER_CURRENT
+
+    # the rail runs on Metal1 and Metal2 of one width, which together carry three times it
+    shared = math.ceil(rail / sum(DENSITY.values()) / GRID - 1e-9) * GRID
+    return Table(out, rail, row, {"metal2": out / DENSITY["metal2"]}, {"metal1": shared, "metal2": shared})
+
+
+NMOS_TABLE = table(TRIM_MIRROR_N)
 
 
 def region(layout, top, name):
@@ -97,28 +123,28 @@ def rail_wiring(layout, top, rail):
     return widths, sorted(landings)
 
 
-def out_problems(widths, off):
+def out_problems(limits, widths, off):
     problems = []
-    for metal, least in OUT_WIDTH.items():
+    for metal, least in limits.out_width.items():
         if widths[metal] < least - 1e-6:
-            problems.append(f"out {metal} is {widths[metal]:.3f} um wide, the table asks {least} um")
-    if sum(widths[metal] * DENSITY[metal] for metal in widths) < OUT_CURRENT - 1e-6:
-        problems.append(f"out carries less than {OUT_CURRENT} mA")
+            problems.append(f"out {metal} is {widths[metal]:.3f} um wide, the table asks {least:g} um")
+    if sum(widths[metal] * DENSITY[metal] for metal in widths) < limits.out_current - 1e-6:
+        problems.append(f"out carries less than {limits.out_current:g} mA")
     if off > PIN_OFF_MIDDLE:
         problems.append(f"the out pin is {off:.2f} um from the middle of its track")
     return problems
 
 
-def rail_problems(widths, landings):
+def rail_problems(limits, widths, landings):
     problems = []
-    for metal, least in RAIL_WIDTH.items():
+    for metal, least in limits.rail_width.items():
         if widths[metal] < least - 1e-6:
-            problems.append(f"rail {metal} is {widths[metal]:.3f} um wide, the table asks {least} um")
-    if sum(widths[metal] * DENSITY[metal] for metal in widths) < RAIL_CURRENT - 1e-6:
-        problems.append(f"the rail track carries less than {RAIL_CURRENT} mA")
+            problems.append(f"rail {metal} is {widths[metal]:.3f} um wide, the table asks {least:g} um")
+    if sum(widths[metal] * DENSITY[metal] for metal in widths) < limits.rail_current - 1e-6:
+        problems.append(f"the rail track carries less than {limits.rail_current:g} mA")
     if len(landings) != RAIL_LANDINGS:
         problems.append(f"{len(landings)} rail landings, the table has {RAIL_LANDINGS}")
-    needed = math.ceil(ROW_RAIL_CURRENT / VIA1_CURRENT)
+    needed = math.ceil(limits.row_rail_current / VIA1_CURRENT)
     for y, cuts in landings:
         if cuts < needed:
             problems.append(f"the rail landing at y {y:.2f} um has {cuts} cuts, {needed} are needed")
@@ -148,27 +174,35 @@ def shrink(box, side, amount):
 
 # the built cells against the table
 
+@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P], ids=lambda params: params.name)
+def test_table_of_the_fifteen_unit_mirrors(params):
+    limits = table(params)
+    assert (limits.out_current, limits.rail_current, limits.row_rail_current) == pytest.approx((3.0, 3.1, 1.05))
+    assert limits.out_width == pytest.approx({"metal2": 1.5})
+    assert limits.rail_width == pytest.approx({"metal1": 1.05, "metal2": 1.05})
+
+
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
 def test_out_track_meets_the_table(params):
     layout, top = read(built(params))
-    assert out_problems(*out_wiring(layout, top)) == []
+    assert out_problems(table(params), *out_wiring(layout, top)) == []
 
 
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
 def test_rail_track_and_landings_meet_the_table(params):
     layout, top = read(built(params))
-    assert rail_problems(*rail_wiring(layout, top, params.rail)) == []
+    assert rail_problems(table(params), *rail_wiring(layout, top, params.rail)) == []
 
 
 # listed miss on signoff/pending (bustle:layout:trimmirror_area): the cascodes, amplifiers and loads
 # of the regulated mirror take 670 um2 (nmos) and 1500 um2 (pmos) of devices alone
 @pytest.mark.xfail(strict=True, reason="listed miss bustle:layout:trimmirror_area")
-@pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
+@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P], ids=lambda params: params.name)
 def test_area_is_under_half_the_old_cell(params):
     layout, top = read(built(params))
     area = top.dbbox().area()
-    print(f"{params.name}: {area:.0f} um2, old {OLD_AREA[params.polarity]:.0f} um2")
-    assert area < OLD_AREA[params.polarity] / 2
+    print(f"{params.name}: {area:.0f} um2, old {OLD_AREA[params.name]:.0f} um2")
+    assert area < OLD_AREA[params.name] / 2
 
 
 # copies just inside and just past each limit
@@ -177,11 +211,11 @@ def test_area_is_under_half_the_old_cell(params):
 def test_out_track_narrowed(tmp_path, past):
     layout, top = read(built(TRIM_MIRROR_N))
     track = piece_at(region(layout, top, "metal2"), pin_point(layout, top, "out", "metal2")).bbox()
-    least = int(round(OUT_WIDTH["metal2"] / layout.dbu))
+    least = int(round(NMOS_TABLE.out_width["metal2"] / layout.dbu))
     cut = track.height() - least + (5 if past else 0)
     replace_box(layout, top, "metal2", track, shrink(track, "top", cut))
     layout, top = save(layout, tmp_path)
-    problems = out_problems(*out_wiring(layout, top))
+    problems = out_problems(NMOS_TABLE, *out_wiring(layout, top))
     assert bool(problems) == past
     if past:
         assert "out metal2" in problems[0]
@@ -195,7 +229,7 @@ def test_out_pin_off_the_middle(tmp_path):
             track = piece_at(region(layout, top, "metal2"), shape.text_pos).bbox()
             shape.text_pos = db.Point(track.left + 1000, shape.text_pos.y)
     layout, top = save(layout, tmp_path)
-    assert any("middle" in problem for problem in out_problems(*out_wiring(layout, top)))
+    assert any("middle" in problem for problem in out_problems(NMOS_TABLE, *out_wiring(layout, top)))
 
 
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
@@ -203,11 +237,11 @@ def test_out_pin_off_the_middle(tmp_path):
 def test_rail_track_narrowed(tmp_path, params, past):
     layout, top = read(built(params))
     track = piece_at(region(layout, top, "metal2"), pin_point(layout, top, params.rail, "metal2")).bbox()
-    least = int(round(RAIL_WIDTH["metal2"] / layout.dbu))
+    least = int(round(table(params).rail_width["metal2"] / layout.dbu))
     cut = track.width() - least + (5 if past else 0)
     replace_box(layout, top, "metal2", track, shrink(track, "right", cut))
     layout, top = save(layout, tmp_path)
-    problems = rail_problems(*rail_wiring(layout, top, params.rail))
+    problems = rail_problems(table(params), *rail_wiring(layout, top, params.rail))
     assert bool(problems) == past
 
 
@@ -216,7 +250,7 @@ def test_rail_track_narrowed(tmp_path, params, past):
 def test_rail_landing_loses_cuts(tmp_path, params, past):
     layout, top = read(built(params))
     _, landings = rail_wiring(layout, top, params.rail)
-    needed = math.ceil(ROW_RAIL_CURRENT / VIA1_CURRENT)
+    needed = math.ceil(table(params).row_rail_current / VIA1_CURRENT)
     y, cuts = landings[0]
     remove = cuts - needed + (1 if past else 0)
     shapes = top.shapes(layout.layer(*LAYERS["via1"]))
@@ -233,7 +267,7 @@ def test_rail_landing_loses_cuts(tmp_path, params, past):
     for shape in victims[:remove]:
         shapes.erase(shape)
     layout, top = save(layout, tmp_path)
-    problems = rail_problems(*rail_wiring(layout, top, params.rail))
+    problems = rail_problems(table(params), *rail_wiring(layout, top, params.rail))
     assert bool(problems) == past
     if past:
         assert "cuts" in problems[0]

@@ -10,8 +10,8 @@ import pytest
 
 from bustle.checks import rings
 from bustle.checks.rings import check
-from bustle.params import (CASCODE_N, CASCODE_P, CELLS, PAIR_N, PAIR_P, RARRAY_LADDER, TRIM_MIRROR_N,
-                           TRIM_MIRROR_P)
+from bustle.params import (CASCODE_N, CASCODE_P, CELLS, PAIR_N, PAIR_P, RARRAY_LADDER, TRIM_MIRROR_LNA,
+                           TRIM_MIRROR_N, TRIM_MIRROR_P)
 from built import built, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,8 +105,8 @@ def test_unregistered_top_fails(tmp_path):
 
 # ring faults
 
-@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P, PAIR_N, PAIR_P, CASCODE_N, CASCODE_P],
-                         ids=lambda params: params.name)
+@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_P, TRIM_MIRROR_LNA, PAIR_N, PAIR_P, CASCODE_N,
+                                    CASCODE_P], ids=lambda params: params.name)
 def test_ring_removed(tmp_path, params):
     layout, top = load(params)
     remove_ring(layout, top)
@@ -158,10 +158,11 @@ def test_no_devices(tmp_path):
 
 # dummy faults
 
+@pytest.mark.parametrize("params", [TRIM_MIRROR_N, TRIM_MIRROR_LNA], ids=lambda params: params.name)
 @pytest.mark.parametrize("ends", [["left"], ["right"], ["left", "right"], ["right", "left"]],
                          ids=lambda ends: "_".join(ends))
-def test_dummy_removed(tmp_path, ends):
-    layout, top = load(TRIM_MIRROR_N)
+def test_dummy_removed(tmp_path, params, ends):
+    layout, top = load(params)
     rows, gates = device_rows(layout, top)
     mirror_gates = sorted((gates & db.Region(rows[0])).each(), key=lambda polygon: polygon.bbox().left)
     for end in ends:

@@ -168,11 +168,12 @@ def draw(cell, params: TrimMirror):
         track_box(rail, x1, x2, *track, current)
         return track
 
-    rail_track(mirror["mirror0"], "mirror0")
+    rail0 = rail_track(mirror["mirror0"], "mirror0")
 
     # channel of mirror row 0, its middles up to the leg tracks
+    # a row of narrow fingers leaves its rail track less than a Metal2 space below the row's top (M2.b)
     heights = {net: metal_width(count(["mirror0"], net) * pair, "metal2", 0.2) for net in legs}
-    channel = stack_tracks(mirror["mirror0"].top + 0.1, legs, heights)
+    channel = stack_tracks(max(mirror["mirror0"].top + 0.1, rail0[1] + RULES["m2_space"]), legs, heights)
     for net in legs:
         land(cell, middles(mirror["mirror0"]), net, channel[net], mirror["mirror0"].top - 0.1)
         x1, x2 = span_of(middles(mirror["mirror0"]), net)

@@ -317,6 +317,7 @@ def register(params):
 TRIM_MIRROR_N = register(TrimMirror(polarity="n"))
 TRIM_MIRROR_P = register(TrimMirror(polarity="p", finger_w=2.5, switch_w=4.0, cascode_w=12.0, cascode_l=0.13,
                                     amplifier_w=4.0, amplifier_fingers=8, load_l=46.0, ring_width=1.0))
+TRIM_MIRROR_LNA = register(TrimMirror(polarity="n", finger_w=0.5, l=1.6, fixed_units=2))
 RING_P = register(GuardRing(ring="p"))
 RING_N = register(GuardRing(ring="n", width=1.0))
 PAIR_N = register(DiffPair(polarity="n"))

@@ -67,16 +67,18 @@ def point_symmetric(counts, centre, rows):
 
 
 def split_rows(counts, rows):
-    """Rows that are each other's reverse in pairs, each holding an equal share of every group."""
-    if rows % 2:
-        raise ValueError(f"{rows} rows cannot be paired")
+    """Rows of one symmetric order, each holding an equal share of every group.
+
+    The layout runs one column wire through all the rows, so they must match column for column. A plain
+    spread is not symmetric where two groups tie for a slot, and its reverse would then differ.
+    """
     share = {}
     for label, count in counts.items():
         if count % rows:
             raise ValueError(f"group {label} of {count} pairs does not split over {rows} rows")
         share[label] = count // rows
-    order = spread(share)
-    return [order if index % 2 == 0 else order[::-1] for index in range(rows)]
+    order = common_centroid(share)
+    return [list(order) for _ in range(rows)]
 
 
 def unit_pairs(params):
