@@ -7,7 +7,11 @@ CELLS := $(shell python3 -c "from bustle.params import CELLS; print(' '.join(CEL
 ifeq ($(strip $(CELLS)),)
 $(error bustle.params lists no cells or does not load)
 endif
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BLOCKS := $(shell python3 -c "from bustle.params.lna import BLOCKS; print(' '.join(BLOCKS))" 2>/dev/null)
+ifeq ($(strip $(BLOCKS)),)
+$(error bustle.params.lna lists no blocks or does not load)
+endif
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := primitives lna selftune
 
@@ -28,7 +32,7 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/netlist/%.spice: bustle/params/*.py bustle/schematic/*.py .venv/done
+build/netlist/%.spice: bustle/params/*.py bustle/schematic/*.py bustle/lna/*.py .venv/done
 	$(PYTHON) -m bustle.schematic $*
 
 # the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder,

@@ -8,7 +8,7 @@ current is set by a 3-bit trim mirror, which makes the gain trimmable. In
 release 3 an RF power detector, a 4-bit flash ADC and a self-tuning loop choose
 the trim code on chip.
 
-The primitives are built and run through ``signoff run signoff/primitives.toml``: the NMOS and PMOS 3-bit trim mirrors, the differential pairs, the cascode stacks, the rppd reference ladder, the cmim ratio pair and the standalone guard ring with dummies. The verdict is OPEN while the extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet of the primitives gives the reason). The LNA study (the page *LNA study*) compared three LNA forms at the schematic level, with the kit's device tables and the hand analysis of ``bustle/analysis``, and chose the noise-cancelling form. The LNA top cell, its signoff benches and its layout, the detector and the ADC are not built yet. A row whose cover comes from a later step stays on ``signoff/pending`` until that step is done. The steps are named as in the plan (section Order of work): LNA schematic benches, LNA layout with its faults, corner crossings and self-tuning.
+The primitives are built and run through ``signoff run signoff/primitives.toml``: the NMOS and PMOS 3-bit trim mirrors, the NMOS trim mirror sized for the LNA's reference, the differential pairs, the cascode stacks, the rppd reference ladder, the cmim ratio pair and the standalone guard ring with dummies. The verdict is OPEN while the extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet of the primitives gives the reason). The LNA study (the page *LNA study*) compared three LNA forms at the schematic level, with the kit's device tables and the hand analysis of ``bustle/analysis``, and chose the noise-cancelling form. The LNA top cell is built at the schematic level with its sp, trim, op and spread benches, and ``signoff run signoff/lna.toml`` judges it at the three corners and over 30 samples (the page *LNA*). Its noise and linearity benches, its layout, the detector and the ADC are not built yet. A row whose cover comes from a later step stays on ``signoff/pending`` until that step is done. The steps are named as in the plan (section Order of work): LNA schematic benches, LNA layout with its faults, corner crossings and self-tuning.
 
 Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
 are the cases of the second review of the plan. These four cases were found by
@@ -49,9 +49,11 @@ Findings
        2.5 GHz at ss_hot.
      - LNA study: fT from an ``.ac`` run in the kit's tables, held to gm / (2 pi Cgg)
        in ``tests/test_devices.py``; C_X term by term in ``pole_at_x``
-       (``tests/test_lna_analysis.py``); bandwidth of each form at three
-       corners (2.41 GHz at ss_hot for the chosen form). ``bw_3db`` in the
-       LNA schematic benches, on ``signoff/pending`` until then.
+       (``tests/test_lna_analysis.py``). The rows ``bw_3db`` and
+       ``bw_3db_mc`` of ``signoff run signoff/lna.toml`` on the top cell's
+       schematic: 2.42 GHz at ss_hot, 2.45 GHz at worst over 30 samples.
+       ``tests/test_lna_benches.py`` holds the bandwidth to the pole at X
+       within 25 %. The extracted figure waits for the LNA layout.
    * - 2
      - NF of the plain cascade at ss_hot
      - The common-gate input stage alone reaches 5.23 dB at ss_hot (5.53 dB in
@@ -114,11 +116,14 @@ Findings
      - The trim mirror is the one owner. The PMOS output gate is biased from
        it (or the trim legs form the PMOS output device), and the NMOS follows
        through its rppd feedback at DC.
-     - LNA study: the output stage with the NMOS trim mirror as the one owner,
-       the ``op`` bench at every code and corner, and the forms' tests, which
-       hold the signal path saturated at codes 0 and 7. The trim mirror's own
-       reference cascode works under VDS,sat at the LNA's reduced reference,
-       which is on ``signoff/pending``.
+     - The top cell's output stage with the NMOS trim mirror as the one owner.
+       The ``op`` bench of ``signoff run signoff/lna.toml`` gives the least
+       VDS - VDS,sat at every code, 22 mV at ss_hot and 42 mV over 30 samples
+       (stretch rows ``saturation`` and ``saturation_mc``), and the trim
+       steps are 0.23 to 0.48 dB at every corner and sample. The trim mirror
+       of the top cell is sized for its 6.6 uA reference, so its reference
+       cascode no longer works under VDS,sat. The forms' tests hold the
+       signal path saturated at codes 0 and 7.
    * - 7
      - Detector too weak for a 50 mV LSB
      - The bare detector gives 17 mV/dB near -7 dBm output and 45 mV/dB near
@@ -196,11 +201,13 @@ Findings
        7 adds about 3 dB of S21, and K falls to about 0.8, although users and
        the loop apply that code.
      - medium
-     - Not built yet. The ``sp`` testbench computes K and B1 at all eight
-       codes and reports the worst as ``k_min``. Every other figure stays at
-       the calibrated code.
-     - LNA schematic benches (``stability`` row). On ``signoff/pending`` until
-       then.
+     - The ``sp`` bench computes K and B1 at all eight codes and reports the
+       worst as ``k_min`` with its code. Every other figure stays at the
+       calibrated code.
+     - The ``stability`` row of ``signoff run signoff/lna.toml`` on the top
+       cell's schematic: K at least 1.87 (ss_hot, at 10 GHz, code 0 or 1).
+       ``tests/test_lna_benches.py`` checks ``k_min`` on a two-port written
+       by hand. The extracted figure waits for the LNA layout.
 
    * - 10.1
      - Trim switches in triode, not cascodes

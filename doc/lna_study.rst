@@ -125,7 +125,7 @@ The three forms share their bias, M1's gate replica and the output stage (``bust
 
 The first output stage put the PMOS trim mirror straight on ``rfout``. Its output cascodes (1440 um of PMOS) loaded ``rfout`` with about 1.4 pF, a pole near 2.4 GHz against the 50 ohm port, and the bandwidth came out at 1.46 to 1.68 GHz on every form that used it. The stage was therefore rebuilt around a PMOS source device of 600 um at L of 0.2 um, which the trim mirror biases from its side. The stage does not reuse its current in a PMOS transconductor: the two VGS would split the supply, the PMOS would run at about 13 uA/um and put some 300 fF more on X, and f_X is the binding limit.
 
-The trim mirror was signed off at a 50 uA reference. At the 6.25 uA it gets here its reference cascode sits 61 to 68 mV under VDS,sat at every corner (14 mV in the headroom case). The steps stay monotonic, and this is the least margin that the ``op`` bench reports for every form. A trim mirror sized for that reference is left to the LNA schematic step and listed on ``signoff/pending``.
+The trim mirror was signed off at a 50 uA reference. At the 6.25 uA it gets here its reference cascode sits 61 to 68 mV under VDS,sat at every corner (14 mV in the headroom case). The steps stay monotonic, and this is the least margin that the ``op`` bench reports for every form. The LNA top cell (the page *LNA*) uses a trim mirror sized for its reference.
 
 Attempt 1: the plain cascade
 ----------------------------
@@ -365,7 +365,7 @@ Each form's worst-case margin over the binding rows at ss_hot, from the three ta
 
 The noise-cancelling form is chosen. It is the only form that meets every binding row at ss_hot, and at tt and ff_cold, and its smallest margins there are 0.49 dB of NF and 0.41 GHz of bandwidth (0.38 GHz at its worst code), against misses of 1.0 dB of NF and 3.3 dB of IIP3 for the plain cascade and 7.9 dB of IIP3 for the gm-boosted form. Its IIP3 comes from keeping X at a moderate impedance, because the pair carries part of the gain from ``rfin`` directly, and its NF from cancelling part of M1's noise with the same pair. The costs are S11 (1.9 dB of margin against 4.3 dB for the baseline, from the pair's gate capacitance at ``rfin``), the trim range and the supply current at ff_cold, code 7 (5.69 mA, 0.31 mA under the limit).
 
-The chosen form's weak points, each carried to the LNA schematic step:
+The chosen form's weak points, each carried to the LNA top cell, whose datasheet (the page *LNA*) gives the changes made for the first and third:
 
 - The trim spans only 1.1 to 1.2 dB in steps of 0.14 to 0.20 dB, because only part of the output current follows the code. S21 at a fixed code spreads 0.9 dB over the corners, so the calibrated code lands at 0 at ff_cold and 5 at ss_hot, not between 2 and 5 at every corner. Trimming the pair's PMOS half as well would widen the span, and needs a port on the shared stage's source diode.
 - NF at ss_hot is 4.51 dB, within the 5 dB limit but over the study's 4.3 dB budget, and the 30-sample rows and the layout's wiring are still to come.

@@ -1,5 +1,6 @@
 import dataclasses
 import re
+import types
 
 import pytest
 
@@ -7,7 +8,8 @@ from bustle.bench.handcheck import kit, run_deck
 from bustle.lna import boosted, cancelling, plain
 from bustle.lna.parts import replica_of
 from bustle.lna.study import PORTS, subcircuits, write_netlist
-from bustle.params import TRIM_MIRROR_N
+from bustle.params import CELLS, TRIM_MIRROR_N
+from bustle.params.lna import BLOCKS, LNA
 
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 
@@ -18,7 +20,11 @@ FORMS = {
                           "xoutput.xsource": "p"}),
     "cancelling": (cancelling, {"xm1": "n", "xcs_n": "n", "xcs_p": "p", "xoutput.xdevice": "n",
                                 "xoutput.xsource": "p"}),
+    "top": (types.SimpleNamespace(__name__="top", PARAMS=LNA, generator=cancelling.generator),
+            {"xm1": "n", "xcs_n": "n", "xcs_p": "p", "xoutput.xdevice": "n", "xoutput.xsource": "p"}),
 }
+NAMES = {"plain": "lna_plain", "boosted": "lna_boosted", "cancelling": cancelling.PARAMS.name, "top": LNA.name}
+MIRRORS = {"plain": TRIM_MIRROR_N, "boosted": TRIM_MIRROR_N, "cancelling": TRIM_MIRROR_N, "top": LNA.output.mirror}
 QUANTITIES = ("vds", "vdss", "ids")
 
 DECK = """LNA form operating point at codes 0 and 7
@@ -74,7 +80,7 @@ def instance_words(path, cell, name):
 def test_ports_in_order_and_x_is_m1_drain(tmp_path, name):
     form, _ = FORMS[name]
     top, cells, _ = netlist(form, tmp_path)
-    assert top == f"lna_{name}"
+    assert top == NAMES[name]
     assert cells[top][0] == PORTS
     m1 = [nets for instance, nets, _ in cells[top][1] if instance == "xm1"]
     assert len(m1) == 1 and m1[0][0] == "x"
@@ -96,7 +102,30 @@ def test_trim_mirror_is_placed_once(tmp_path, name):
     form, _ = FORMS[name]
     _, cells, _ = netlist(form, tmp_path)
     placed = [reference for _, instances in cells.values() for _, _, reference in instances]
-    assert placed.count(TRIM_MIRROR_N.name) == 1
+    assert placed.count(MIRRORS[name].name) == 1
+
+
+def test_top_cell_is_registered_and_places_a_signed_off_mirror():
+    assert BLOCKS[LNA.name] is LNA and LNA.name not in CELLS
+    assert CELLS.get(LNA.output.mirror.name) == LNA.output.mirror
+
+
+def test_trim_mirror_gate_is_filtered(tmp_path):
+    """The mirror's gate port reaches its diode only through a kit resistor, with a cmim from the gate to a rail."""
+    _, cells, _ = netlist(FORMS["top"][0], tmp_path)
+    stage = LNA.output.name
+    mirror = LNA.output.mirror
+    ports = cells[mirror.name][0]
+    placed = [nets for _, nets, reference in cells[stage][1] if reference == mirror.name]
+    assert len(placed) == 1
+    nets = dict(zip(ports, placed[0]))
+    gate, diode = nets["gate"], nets["iref"]
+    assert gate != diode
+    resistors = [nets for _, nets, reference in cells[stage][1] if reference in ("rhigh", "rppd")
+                 and set(nets[:2]) == {gate, diode}]
+    capacitors = [nets for _, nets, reference in cells[stage][1] if reference == "cap_cmim"
+                  and nets[0] == gate and nets[1] in ("vss", "vdd")]
+    assert len(resistors) == 1 and capacitors
 
 
 @pytest.mark.parametrize("name", FORMS)

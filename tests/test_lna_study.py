@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bustle.bench import lna as bench
 from bustle.lna import study
 from bustle.lna.study import StudyError
 
@@ -22,8 +23,8 @@ def uniform(s11, s21, s12, s22):
 # s-parameter figures
 
 def test_pad_figures():
-    freq, s = study.read_touchstone(CASES / "pad_6db.s2p")
-    figures = study.s_figures(freq, s)
+    freq, s = bench.read_touchstone(CASES / "pad_6db.s2p")
+    figures = bench.s_figures(freq, s)
     assert freq[0] == pytest.approx(1e8) and freq[-1] == pytest.approx(1e10)
     assert figures["s21_1g_db"] == pytest.approx(20 * math.log10(0.5))
     assert figures["bw_3db_ghz"] is None
@@ -34,8 +35,8 @@ def test_pad_figures():
 
 
 def test_rc_lowpass_figures():
-    freq, s = study.read_touchstone(CASES / "rc_lowpass.s2p")
-    figures = study.s_figures(freq, s)
+    freq, s = bench.read_touchstone(CASES / "rc_lowpass.s2p")
+    figures = bench.s_figures(freq, s)
     capacitance = 3 / (2 * math.pi * 100 * 4e9)
 
     def s21(f):
@@ -59,31 +60,31 @@ def test_bandwidth_peak_below_1ghz():
     gain = np.interp(np.log(FREQ), np.log(points[0]), points[1])
 
     # 3 dB under the 12 dB peak at 0.5 GHz (a point of the sweep), not under the 11 dB at 1 GHz
-    assert study.bandwidth(FREQ, gain) == pytest.approx(10 ** (9 + 2 / 11), rel=1e-6)
+    assert bench.bandwidth(FREQ, gain) == pytest.approx(10 ** (9 + 2 / 11), rel=1e-6)
 
 
 def test_bandwidth_flat_band():
     gain = np.interp(np.log(FREQ), np.log([1e8, 2e9, 2e10]), [10, 10, -10])
-    assert study.bandwidth(FREQ, gain) == pytest.approx(2e9 * 10 ** 0.15, rel=1e-6)
-    assert study.bandwidth(FREQ, np.full(len(FREQ), 10.0)) == math.inf
+    assert bench.bandwidth(FREQ, gain) == pytest.approx(2e9 * 10 ** 0.15, rel=1e-6)
+    assert bench.bandwidth(FREQ, np.full(len(FREQ), 10.0)) == math.inf
 
 
 def test_rollett():
-    k, b1 = study.rollett(uniform(0, 5, 0.1, 0)[:1])
+    k, b1 = bench.rollett(uniform(0, 5, 0.1, 0)[:1])
     assert k[0] == pytest.approx(1.25)
     assert b1[0] == pytest.approx(0.75)
 
     # B1 negative: K of 0.381 is reported as 0
     s = uniform(0, 3, 0.2, 0.95)
-    k, b1 = study.rollett(s[:1])
+    k, b1 = bench.rollett(s[:1])
     assert k[0] == pytest.approx((1 - 0.9025 + 0.36) / 1.2)
     assert b1[0] == pytest.approx(1 - 0.9025 - 0.36)
-    assert study.s_figures(FREQ, s)["k_min"] == 0
+    assert bench.s_figures(FREQ, s)["k_min"] == 0
 
 
 def test_sweep_must_cover_band():
     with pytest.raises(StudyError, match="does not cover"):
-        study.s_figures(FREQ[20:], uniform(0, 0.5, 0.5, 0)[20:])
+        bench.s_figures(FREQ[20:], uniform(0, 0.5, 0.5, 0)[20:])
 
 
 def test_calibrate_ties_and_order():
@@ -107,12 +108,12 @@ def test_touchstone_garbled(tmp_path, text, message):
     path = tmp_path / "bad.s2p"
     path.write_text(text)
     with pytest.raises(StudyError, match=message):
-        study.read_touchstone(path)
+        bench.read_touchstone(path)
 
 
 def test_touchstone_missing(tmp_path):
     with pytest.raises(StudyError, match="no S-parameter file"):
-        study.read_touchstone(tmp_path / "absent.s2p")
+        bench.read_touchstone(tmp_path / "absent.s2p")
 
 
 # noise figure

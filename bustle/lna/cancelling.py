@@ -1,56 +1,16 @@
-from dataclasses import dataclass, field
-
 import hdl21 as h
 
-from bustle.lna.parts import (Bias, Output, add_capacitor, add_fingers, add_input_stage, add_output_stage, add_ports,
+from bustle.lna.parts import (add_capacitor, add_fingers, add_input_stage, add_output_stage, add_ports,
                               bias_distribution, gate_replica, replica_of, resistor)
+from bustle.params.lna import CancellingParams
 
 
-@dataclass(frozen=True)
-class CancellingParams:
-    """Common gate M1 into X and the output stage, plus a complementary common-source pair from rfin.
-
-    M1's channel noise reaches rfin and X with opposite signs, so it cancels at rfout when the CS pair's
-    transconductance equals the CG path's current gain times 1/Rs + 1/RS. Within the supply the pair reaches
-    about a quarter of that, so M1's share of F is cut rather than removed. The CS NMOS sits at the VGS that
-    rfout gives the output device, so the current into rfout splits between them by width and the code
-    scales both. The CS PMOS keeps a fixed current from its own diode, and that current is also what the two
-    NMOS devices carry above the trimmed source's, so the pair's current is used twice.
-
-    The trim mirror is fed 0.6 of the 50 uA unit (about 1.1 to 2.1 mA into rfout over the codes) to leave room
-    under 6 mA for the CS PMOS. That deepens the mirror's reference cascode into triode by about 30 mV
-    against the shared stage's default, which the steps tolerate. The CS pair is run at a high current
-    density because its gate and Miller capacitance load rfin and set S11 near 2 GHz.
-    """
-    m1_w: float = 100.0
-    m1_l: float = 0.13
-    m1_finger_w: float = 2.5
-    source_resistance: float = 185.0
-    source_resistor_w: float = 10.0
-    load_resistance: float = 480.0
-    load_resistor_w: float = 10.0
-    replica_ratio: int = 26
-    gate_filter_resistance: float = 20e3
-    gate_capacitance: float = 4e-12
-    cs_n_w: float = 110.0
-    cs_p_w: float = 95.0
-    cs_l: float = 0.13
-    cs_finger_w: float = 2.5
-    cs_p_ratio: int = 28
-    cs_coupling_capacitance: float = 4e-12
-    cs_feedback_resistance: float = 20e3
-    cs_bias_resistance: float = 100e3
-    resistor_w: float = 0.5
-    bias: Bias = field(default_factory=lambda: Bias(sinks=(("trim_reference", 0.6), ("cs_reference", 1))))
-    output: Output = field(default_factory=lambda: Output(device_w=60.0, coupling_capacitance=4e-12,
-                                                                 source_w=360.0))
-
-
+# the study's attempt 3; the top cell's own parameter set is bustle.params.lna.LNA
 PARAMS = CancellingParams()
 
 
 def generator(params: CancellingParams = PARAMS) -> h.Module:
-    module = h.Module(name="lna_cancelling")
+    module = h.Module(name=params.name)
     ports = add_ports(module, "RF input, M1's source and the CS gates' drive, DC about 0.25 V",
                       "RF current output, DC at the NMOS devices' VGS")
     rfin, rfout, iref, vdd, vss = (ports[name] for name in ("rfin", "rfout", "iref", "vdd", "vss"))

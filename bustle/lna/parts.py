@@ -2,14 +2,13 @@
 whose name is made from its parameters, so two forms can place the same part and two different parts never
 share a name."""
 
-import hashlib
 import math
-from dataclasses import dataclass, field
 
 import hdl21 as h
 from hdl21.prefix import µ
 
-from bustle.params import TRIM_MIRROR_N, TrimMirror, snap
+from bustle.params import snap
+from bustle.params.lna import Bias, Output, Replica
 from bustle.schematic.devices import mos
 from bustle.schematic.trimmirror import trim_mirror
 
@@ -19,10 +18,6 @@ END = {"rppd": 35.0, "rhigh": 80.0}
 WIDTH_GROWTH = {"rppd": 0.006, "rhigh": -0.04}
 CMIM_DENSITY = 1.5e-15  # F/um2
 CMIM_SIDE_MAX = 70.0
-
-
-def digest(params):
-    return hashlib.sha1(repr(params).encode()).hexdigest()[:8]
 
 
 def resistor_length(model, resistance, width):
@@ -51,28 +46,6 @@ def add_fingers(module, polarity, width, length, finger_w, d, g, s, b, name):
     """One multi-finger device of total width width (um), fingers of about finger_w."""
     fingers = max(1, round(width / finger_w))
     module.add(mos(polarity, width / fingers, length, fingers)(d=d, g=g, s=s, b=b), name=name)
-
-
-@dataclass(frozen=True)
-class Bias:
-    """NMOS reference diode with filtered sink mirrors, and a PMOS diode with filtered source mirrors.
-
-    ``sinks`` and ``sources`` name the ports and their currents in units of the 50 uA reference.
-    """
-    sinks: tuple = (("trim_reference", 1),)
-    sources: tuple = (("replica", 1),)
-    n_w: float = 10.0
-    n_l: float = 1.0
-    p_w: float = 24.0
-    p_l: float = 1.0
-    finger_w: float = 2.5
-    filter_resistance: float = 100e3
-    filter_capacitance: float = 2e-12
-    filter_resistor_w: float = 0.5
-
-    @property
-    def name(self):
-        return f"lna_bias_{digest(self)}"
 
 
 def bias_distribution(params: Bias) -> h.Module:
@@ -113,24 +86,6 @@ def bias_distribution(params: Bias) -> h.Module:
     return module
 
 
-@dataclass(frozen=True)
-class Replica:
-    """Scaled copy of M1 and RS as a diode, and the filter that holds M1's gate at its gate voltage."""
-    device_w: float = 100.0
-    device_l: float = 0.13
-    source_resistance: float = 200.0
-    ratio: int = 25
-    finger_w: float = 2.0
-    source_resistor_w: float = 2.0
-    filter_resistance: float = 20e3
-    filter_resistor_w: float = 0.5
-    gate_capacitance: float = 4e-12
-
-    @property
-    def name(self):
-        return f"lna_replica_{digest(self)}"
-
-
 def gate_replica(params: Replica) -> h.Module:
     """``feed`` takes 50 uA from a source port of the bias. ``gate`` is M1's gate, held at the replica's gate
     voltage through a filter whose capacitor is also M1's RF ground. The replica is ``device_w / ratio`` wide
@@ -155,42 +110,6 @@ def gate_replica(params: Replica) -> h.Module:
                name="filter")
     add_capacitor(module, params.gate_capacitance, gate, vss, "gate_cap")
     return module
-
-
-@dataclass(frozen=True)
-class Output:
-    """NMOS output device AC-coupled from X, sinking the current that a trimmed PMOS source puts into rfout.
-
-    The trim mirror sets the current of a small PMOS diode, ``source_ratio`` times narrower than the source
-    device, so the output current is ``source_ratio`` times the trim mirror's. The mirror is fed
-    ``1 / source_ratio`` of the 50 uA reference to keep the output at 1.6 to 3.0 mA over the codes.
-    """
-    device_w: float = 60.0
-    device_l: float = 0.13
-    finger_w: float = 2.5
-    coupling_capacitance: float = 1.5e-12
-    feedback_resistance: float = 30e3
-    feedback_resistor_w: float = 0.5
-    source_w: float = 600.0
-    source_l: float = 0.2
-    source_ratio: int = 8
-    source_degeneration: float = 0.0
-    degeneration_resistor_w: float = 10.0
-    reference_w: float = 16.0
-    reference_l: float = 1.0
-    filter_resistance: float = 100e3
-    filter_resistor_w: float = 0.5
-    filter_capacitance: float = 2e-12
-    mirror: TrimMirror = field(default=TRIM_MIRROR_N)
-
-    def __post_init__(self):
-        if self.mirror.polarity != "n":
-            raise ValueError("the output stage sinks its trim current out of the source diode, so it takes "
-                             "the nmos trim mirror")
-
-    @property
-    def name(self):
-        return f"lna_output_{digest(self)}"
 
 
 def output_stage(params: Output) -> h.Module:

@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 
 import hdl21 as h
 
-from bustle.lna.parts import (Bias, Output, add_input_stage, add_output_stage, add_ports, bias_distribution,
+from bustle.lna.parts import (add_input_stage, add_output_stage, add_ports, bias_distribution,
                               gate_replica, replica_of)
+from bustle.params.lna import Bias, Output
 
 
 @dataclass(frozen=True)

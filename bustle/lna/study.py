@@ -1,7 +1,7 @@
 """Schematic study benches for the LNA forms.
 
 Run as ``python -m bustle.lna.study bustle.lna.plain --corners tt,ss_hot,ff_cold``. MODULE is a dotted module
-path or a ``.py`` file exposing ``PARAMS`` and ``generator(params)``. The figures go to
+path or a ``.py`` file exposing ``PARAMS`` and ``generator(params)``, or the name of a registered LNA block. The figures go to
 ``build/lna_study/FORM/CORNER/figures.json`` with one run folder a bench beside them. ``--case headroom`` runs
 the operating point at every code at ss, -40 C and 1.14 V. ``--code N`` skips the calibration and
 ``--all-codes`` measures noise and IM3 at every code as well. ``--params m1_w=2`` overrides fields of the
@@ -16,6 +16,7 @@ import json
 import math
 import re
 import sys
+import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,7 +25,14 @@ import ihp_hdl21
 import numpy as np
 
 from bustle.analysis.corners import CASES, CORNERS
+from bustle.bench.calibrate import CalibrationError, pick
 from bustle.bench.handcheck import HandCheckError, kit, run_deck
+from bustle.bench.lna import (CODES, FREQ, RS, LnaBenchError, devices, node_voltage, op_figures, probes,
+                              read_lines, read_touchstone, read_values, s_figures, subcircuits)
+from bustle.params.lna import BLOCKS
+
+# one error for the study and the benches' post-processing it shares
+StudyError = LnaBenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -33,18 +41,8 @@ WORKERS = 2
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-RS = 50.0
 RL = 50.0
-TARGET_DB = 11.5
-CODES = range(8)
 PORTS = ["rfin", "rfout", "iref", "trim0", "trim1", "trim2", "vdd", "vss"]
-
-
-# bands (Hz)
-FREQ = 1e9
-PEAK_BAND = (0.2e9, 1e9)
-S11_BAND = (0.2e9, 2e9)
-SWEEP = (0.1e9, 10e9)
 
 # two-tone record; the step is 1/64 of a 1 GHz period and the window two periods of the 10 MHz grid
 TONES = (990e6, 1010e6)
@@ -53,17 +51,14 @@ SETTLE = 100e-9
 PERIODS = 2
 FLOOR_MARGIN_DB = 10.0
 
-MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
-OFF_CURRENT = 1e-7
-
-
-class StudyError(RuntimeError):
-    pass
-
 
 # form loading and netlisting
 
 def load_form(name):
+    if name in BLOCKS:
+        from bustle.lna import cancelling
+
+        return types.SimpleNamespace(PARAMS=BLOCKS[name], generator=cancelling.generator)
     if name.endswith(".py"):
         path = Path(name).resolve()
         if not path.is_file():
@@ -117,70 +112,6 @@ def write_netlist(form, params, path):
     return module.name
 
 
-def subcircuits(text):
-    """Ports and instances (name, nets, reference) of every subcircuit of a netlist."""
-    cells, current, lines = {}, None, []
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == "+" and lines:
-            lines[-1] += words[1:]
-        else:
-            lines.append(words)
-    for words in lines:
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            cells[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            plain = [word for word in words if "=" not in word]
-            cells[current][1].append((plain[0].lower(), plain[1:-1], plain[-1]))
-    return cells
-
-
-def devices(cells, top):
-    """Every kit MOS below top, with its probe prefix and the bench node of each terminal."""
-    found = []
-
-    def walk(cell, path, nets):
-        ports, instances = cells[cell]
-        for name, connections, reference in instances:
-            resolved = [nets.get(net, f"{path}.{net}") for net in connections]
-            if reference in MOS_MODELS:
-                if len(resolved) != 4:
-                    raise StudyError(f"{path}.{name}: {len(resolved)} terminals on {reference}")
-                found.append({
-                    "name": f"{path}.{name}",
-                    "cell": cell,
-                    "local_gate": connections[1],
-                    "polarity": MOS_MODELS[reference],
-                    "probe": f"@n.{path}.{name}.n{reference}",
-                    "nodes": dict(zip("dgsb", resolved)),
-                })
-            elif reference in cells:
-                inner_ports = cells[reference][0]
-                if len(inner_ports) != len(resolved):
-                    raise StudyError(f"{path}.{name}: {len(resolved)} nets on {reference} of {len(inner_ports)} ports")
-                walk(reference, f"{path}.{name}", dict(zip(inner_ports, resolved)))
-
-    if top not in cells:
-        raise StudyError(f"netlist has no subcircuit {top}")
-    walk(top, "xdut", {port: port for port in cells[top][0]})
-    if not found:
-        raise StudyError(f"{top} holds no kit MOS device")
-    return found
-
-
-def probes(mos):
-    lines = [".save all"]
-    for device in mos:
-        lines += [f".save {device['probe']}[{quantity}]" for quantity in ("ids", "vdss")]
-    return "\n".join(lines) + "\n"
-
-
 # decks and runs
 
 def header(corner, code, netlist):
@@ -225,161 +156,15 @@ def run(bench, folder, corner, code, netlist, values, extra=None):
 
 # s-parameters
 
-def read_touchstone(path):
-    """Frequencies (Hz) and S matrices of a 2-port file in RI, MA or DB format."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no S-parameter file {path}")
-    scale = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
-    unit, form, rows = None, None, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.split("!", 1)[0].strip()
-        if not line:
-            continue
-        if line.startswith("#"):
-            words = line[1:].lower().split()
-            if "s" not in words or "r" not in words:
-                raise StudyError(f"{path.name} line {number}: option line {line!r} is not S with a reference")
-            unit = next((scale[word] for word in words if word in scale), 1e9)
-            form = next((word for word in words if word in ("ri", "ma", "db")), "ma")
-            reference = float(words[words.index("r") + 1])
-            if reference != RS:
-                raise StudyError(f"{path.name}: reference {reference} ohm, expected {RS}")
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise StudyError(f"{path.name} line {number}: cannot read {line!r}") from error
-        if len(values) != 9:
-            raise StudyError(f"{path.name} line {number}: {len(values)} numbers, expected 9")
-        rows.append(values)
-    if form is None:
-        raise StudyError(f"{path.name} has no option line")
-    if len(rows) < 2:
-        raise StudyError(f"{path.name} holds {len(rows)} frequency points")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise StudyError(f"{path.name} holds a value that is not finite")
-    freq = table[:, 0] * unit
-    if np.any(np.diff(freq) <= 0):
-        raise StudyError(f"{path.name}: frequencies do not rise")
-    first, second = table[:, 1::2], table[:, 2::2]
-    if form == "ri":
-        values = first + 1j * second
-    elif form == "ma":
-        values = first * np.exp(1j * np.radians(second))
-    else:
-        values = 10 ** (first / 20) * np.exp(1j * np.radians(second))
-
-    # 2-port data lines are ordered S11 S21 S12 S22
-    s = np.empty((len(freq), 2, 2), complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = values.T
-    return freq, s
-
-
-def db(values):
-    with np.errstate(divide="ignore"):
-        return 20 * np.log10(np.abs(values))
-
-
-def at(freq, values, target):
-    """Value at target, linear in log frequency between the neighbouring points."""
-    if not freq[0] * (1 - 1e-9) <= target <= freq[-1] * (1 + 1e-9):
-        raise StudyError(f"{target / 1e9:g} GHz lies outside the sweep {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz")
-    return np.interp(np.log(target), np.log(freq), values.real) + 1j * np.interp(np.log(target), np.log(freq),
-                                                                                   values.imag)
-
-
-def band(freq, values, low, high):
-    """Values inside [low, high], including both edges by interpolation."""
-    inside = (freq > low) & (freq < high)
-    return np.concatenate([[at(freq, values, low)], values[inside], [at(freq, values, high)]])
-
-
-def rollett(s):
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    delta = s11 * s22 - s12 * s21
-    product = np.abs(s12 * s21)
-    with np.errstate(divide="ignore"):
-        k = np.where(product > 0, (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2)
-                     / (2 * np.where(product > 0, product, 1)), np.inf)
-    b1 = 1 + np.abs(s11) ** 2 - np.abs(s22) ** 2 - np.abs(delta) ** 2
-    return k, b1
-
-
-def bandwidth(freq, gain_db):
-    """First frequency above 1 GHz at which the gain falls 3 dB below its peak from 0.2 to 1 GHz (inf if never)."""
-    peak = band(freq, gain_db.astype(complex), *PEAK_BAND).real.max()
-    edge = peak - 3.0
-    above = np.flatnonzero(freq >= FREQ * (1 - 1e-9))
-    for index in above:
-        if gain_db[index] < edge:
-            if index == 0:
-                return float(freq[0])
-            low, high = freq[index - 1], freq[index]
-            fraction = (gain_db[index - 1] - edge) / (gain_db[index - 1] - gain_db[index])
-            return float(math.exp(math.log(low) + fraction * (math.log(high) - math.log(low))))
-    return math.inf
-
-
-def s_figures(freq, s):
-    if freq[0] > SWEEP[0] * (1 + 1e-6) or freq[-1] < SWEEP[1] * (1 - 1e-6):
-        raise StudyError(f"sweep {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz does not cover 0.1 to 10 GHz")
-    k, b1 = rollett(s)
-    stable = np.where(b1 > 0, k, 0.0)
-    worst = int(np.argmin(stable))
-    bw = bandwidth(freq, db(s[:, 1, 0]))
-    return {
-        "s21_1g_db": float(db(at(freq, s[:, 1, 0], FREQ))),
-        "bw_3db_ghz": None if math.isinf(bw) else bw / 1e9,
-        "s11_max_db": float(db(band(freq, s[:, 0, 0], *S11_BAND)).max()),
-        "s22_1g_db": float(db(at(freq, s[:, 1, 1], FREQ))),
-        "k_min": float(stable[worst]),
-        "k_min_ghz": float(freq[worst] / 1e9),
-    }
-
-
 def calibrate(gains):
     """Code whose gain is nearest the target; a tie goes to the lower code."""
-    if not gains:
-        raise StudyError("no gain to calibrate on")
-    return min(sorted(gains), key=lambda code: abs(gains[code] - TARGET_DB))
+    try:
+        return pick(gains)
+    except CalibrationError as error:
+        raise StudyError(f"calibration: {error}") from error
 
 
 # noise
-
-def read_lines(path):
-    """(name, value) of each 'name = number' line that ngspice's print writes for one point."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no {path.name} in {path.parent}")
-    pairs = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, separator, text = line.rpartition(" = ")
-        try:
-            value = float(text.strip().rstrip(","))
-        except ValueError:
-            separator = ""
-        if not separator or not name.strip():
-            raise StudyError(f"{path.name} line {number}: cannot read {line!r}")
-        if not math.isfinite(value):
-            raise StudyError(f"{path.name} line {number}: {line!r} is not finite")
-        pairs.append((name.strip().lower(), value))
-    if not pairs:
-        raise StudyError(f"{path.name} is empty")
-    return pairs
-
-
-def read_values(path):
-    values = {}
-    for name, value in read_lines(path):
-        if name in values:
-            raise StudyError(f"{Path(path).name} holds {name} twice")
-        values[name] = value
-    return values
-
 
 def noise_figure(output_noise, gain, temperature=T0, resistance=RS):
     """NF (dB) from the output noise density (V^2/Hz) of everything but the source and the gain from its EMF."""
@@ -550,56 +335,12 @@ def two_tone(time, source, port, output, tones=TONES, settle=SETTLE, periods=PER
 # operating point
 
 def op_results(values, mos):
-    def voltage(node):
-        key = "0" if node == "0" else node.lower()
-        if key == "0":
-            return 0.0
-        if key not in values:
-            raise StudyError(f"op lacks the voltage of {node}")
-        return values[key]
-
-    current = values.get("i(vdd)", values.get("vdd#branch"))
-    if current is None:
-        raise StudyError("op lacks the supply current")
-    rails = {"n": "vdd", "p": "vss"}
-    devices_out, switches, off = [], [], 0
-    for device in mos:
-        keys = [f"{device['probe']}[{quantity}]".lower() for quantity in ("ids", "vdss")]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise StudyError(f"op lacks {missing[0]}")
-        ids, vdss = (values[key] for key in keys)
-        if abs(ids) < OFF_CURRENT:
-            off += 1
-            continue
-        nodes = device["nodes"]
-        sign = 1 if device["polarity"] == "n" else -1
-        vds = sign * (voltage(nodes["d"]) - voltage(nodes["s"]))
-        entry = {"device": device["name"], "vds": vds, "vdsat": abs(vdss), "margin": vds - abs(vdss)}
-
-        # trim switches and fixed-leg switches sit in triode by design
-        gate = device["local_gate"]
-        if device["cell"].startswith("trimmirror") and (gate.startswith("trim") or gate == rails[device["polarity"]]):
-            switches.append(entry)
-        else:
-            devices_out.append(entry)
-    if not devices_out:
-        raise StudyError("no conducting device outside the switches")
-    least = min(devices_out, key=lambda entry: entry["margin"])
-    figures = {
-        "idd_ma": -1e3 * current,
-        "margin_min_v": least["margin"],
-        "margin_device": least["device"],
-        "v_rfin": voltage("rfin"),
-        "v_x": voltage("xdut.x"),
-        "v_rfout": voltage("rfout"),
-        "devices_on": len(devices_out),
-        "devices_off": off,
-    }
-    if switches:
-        worst_switch = min(switches, key=lambda entry: entry["margin"])
-        figures["switch_margin_min_v"] = worst_switch["margin"]
-        figures["switch_device"] = worst_switch["device"]
+    figures = op_figures(values, mos)
+    figures["margin_min_v"] = figures.pop("margin_min_mv") / 1e3
+    if "switch_margin_min_mv" in figures:
+        figures["switch_margin_min_v"] = figures.pop("switch_margin_min_mv") / 1e3
+    for name, node in (("v_rfin", "rfin"), ("v_x", "xdut.x"), ("v_rfout", "rfout")):
+        figures[name] = node_voltage(values, node)
     return figures
 
 

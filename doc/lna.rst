@@ -1,0 +1,346 @@
+LNA
+===
+
+The LNA is an inductorless, single-ended wideband amplifier with 50 ohm ports, built as the noise-cancelling form that the LNA study chose (the page *LNA study*). A common-gate NMOS M1 gives the input match and carries its signal current to node X. A complementary common-source pair senses ``rfin`` directly and sums its current into ``rfout`` with the common-gate path's, so part of M1's channel noise cancels at the output while X stays a low-impedance current node. The output stage's current has one owner, a 3-bit trim mirror, so the trim code sets the gain. A calibration routine in every bench picks the code whose S21 at 1 GHz lies nearest 11.5 dB.
+
+The top cell is ``lna_nc_m100_29829468``. Its parameter set is ``bustle.params.lna.LNA`` and its generator ``bustle/lna/cancelling.py`` with the parts of ``bustle/lna/parts.py``. The name is made from M1's width and a digest of the whole parameter set, so any change of a size gives a new cell name. No layout exists yet, and every figure on this page is from the schematic netlist with the kit's models.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - function
+   * - ``rfin``
+     - input
+     - RF input, M1's source and the pair's drive, DC 0.23 to 0.26 V over the corners
+   * - ``rfout``
+     - output
+     - RF current output into 50 ohm, DC at the NMOS devices' VGS, 0.56 to 0.62 V at the calibrated code
+   * - ``iref``
+     - input
+     - 50 uA reference current into an NMOS diode
+   * - ``trim0`` to ``trim2``
+     - input
+     - trim code, active high, 0 V or VDD
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V and ground
+
+The cell holds only kit devices (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``, ``rhigh`` and ``cap_cmim``) and the signed-off trim mirror ``trimmirror_n_w0p5_l1p6_r2_u8_f2_b3_s2x0p13_c4x0p3_a2x0p5x4_rh0p5x14_k3_g0p5`` as an instance. The benches hold the ideal parts: the supply, the 50 uA reference, the trim bits, and the 50 ohm ports with 1 uF DC blocks, as a network analyser's bias tees would be.
+
+Design
+------
+
+.. list-table:: Devices, at L of 0.13 um unless given; currents at tt and the calibrated code
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - part
+     - size
+     - function
+   * - M1
+     - NMOS 100 um in 40 fingers
+     - common-gate input, 1.25 mA from its replica
+   * - RS
+     - 185 ohm rppd, 10 um wide
+     - M1's DC path from ``rfin`` to ground, about a quarter of the input conductance
+   * - load
+     - 480 ohm rppd, 10 um wide
+     - from ``vdd`` to X; with C_X it sets the pole at X
+   * - gate replica
+     - NMOS 3.85 um and 4.8 kOhm rppd, fed 50 uA
+     - a copy of M1 and RS scaled 26 times; M1's gate follows it through 20 kOhm of rhigh into 4 pF, which is also M1's RF ground
+   * - common-source pair
+     - NMOS 90 um, PMOS 95 um, each AC-coupled from ``rfin`` through 4 pF
+     - the cancelling transconductor; the NMOS half takes its gate DC from ``rfout`` through 20 kOhm, the PMOS half 1.39 mA from its own diode through 100 kOhm
+   * - output device
+     - NMOS 60 um, AC-coupled from X through 4 pF
+     - sinks the trimmed current at ``rfout``; a 30 kOhm rppd from ``rfout`` to its gate makes it a diode at DC
+   * - PMOS source
+     - 360 um at L 0.2 um
+     - copies the source diode (45 um) 8 times into ``rfout``; its gate line is filtered by 100 kOhm and 4 pF
+   * - trim mirror
+     - the cell above, fed about 6.6 uA
+     - sinks 4 x Iref x (2 + code) from the source diode, so ``rfout`` takes about 0.42 to 1.9 mA more than the pair's PMOS half
+   * - bias
+     - NMOS diode 10 um at L 1 um, PMOS diode 24 um at L 1 um
+     - the one 50 uA reference, with filtered sink and source mirrors to the replica, the trim mirror's reference and the pair's PMOS diode
+
+Every mirror gate that feeds the signal path is filtered by 100 kOhm of rhigh and a cmim of 2 to 4 pF, about 0.4 to 0.8 MHz. The trim mirror's own unit gates are filtered the same way through its ``gate`` port (``xtrim_filter`` and ``xtrim_filter_cap`` in the output stage).
+
+Changes from the study's form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study's form (its attempt 3) met every binding row at ss_hot, but its trim spanned only 1.1 to 1.2 dB, because the trimmed current was 8 to 15 units of a mirror whose fixed part was half of its range, and the calibrated code landed at 0 at ff_cold. Its trim mirror also ran at 3.75 uA, under a tenth of the 50 uA it was signed off at, with the reference cascode 84 to 99 mV under VDS,sat. Four changes were tried in schematic runs at the three corners (sp and op at every code) before the top cell was fixed:
+
+.. list-table:: Gain at codes 0, 3 and 7 at tt and the calibrated codes at tt, ss_hot and ff_cold; schematic runs of the sp and op benches at every code
+   :header-rows: 1
+   :widths: 40 25 15 20
+
+   * - change from the study's form
+     - S21 at codes 0, 3, 7 at tt (dB)
+     - calibrated codes
+     - least margin over VDS,sat (mV)
+   * - none (8 fixed units)
+     - 10.97, 11.52, 12.14
+     - 3, 5, 0
+     - -94
+   * - 4 fixed units, reference 0.82 of 50 uA
+     - 10.38, 11.22, 12.08
+     - 4, 6, 2
+     - -78
+   * - 2 fixed units, reference 1.0 of 50 uA
+     - 9.83, 10.95, 12.03
+     - 5, 7, 3
+     - -67
+   * - the same with the mirror at 0.5 um fingers and L of 1.6 um
+     - 9.82, 10.93, 12.01
+     - 5, 7, 3
+     - 27
+   * - the same, reference 1.05 of 50 uA and the pair's NMOS half at 90 um (the top cell)
+     - 10.16, 11.32, 12.42
+     - 4, 5, 2
+     - 22
+
+Two fixed units make the trimmed current span 2 to 9 units, so the trim spans about 2.3 dB in steps of 0.23 to 0.43 dB. The mirror's unit and reference fingers at 0.5 by 1.6 um keep the W/L per current of the signed-off cell at the lower reference, so the reference pair's VGS, and with it the reference cascode's VDS, returns to where the cell was sized. The smaller NMOS half of the pair moves part of the trimmed current into the output device, which raises S21 by about 0.3 dB at every code and centres the calibrated codes. Other ways to raise the gain cost more. A 70 um output device cost 0.19 GHz of bandwidth at ss_hot, 20 % more trimmed current put ff_cold at 6.00 mA at code 7, and a 520 ohm load cost 0.5 dB of S11.
+
+Trim and calibration
+--------------------
+
+``benches/calibrate.inc`` runs inside each bench's ``.control`` block after the operating point. It sets the code on the bench's ``vcode`` source, measures S21 at 1 GHz by ``.ac`` at every code, and picks the code whose gain lies nearest 11.5 dB. A later code must be nearer by more than 1e-9 dB, so a tie, even one that the simulator's rounding splits, goes to the lower code. It leaves that code set for the bench's own analysis and prints ``cal_code``. A gain that is not finite or lies below -100 dB at any code voids the run, because ngspice then meets an undefined vector. The include keeps its vectors in ngspice's ``const`` plot, since a vector of the current plot is lost at the next analysis.
+
+``bustle/bench/calibrate.py`` is its Python twin, with the same rule, and the study driver uses it. ``tests/test_calibrate.py`` runs both on nine tables worked by hand (plain, a tie, unordered entries, nearest at code 0 and at code 7, a missing code, a garbled line, a gain that is not a number and a code without signal). The include runs on a deck whose behavioural gain stage gives each code its table entry at 1 GHz. The two answers agree on every valid table, and every failing table voids both. After the include, one more ``.ac`` must give the gain of the chosen code, so the code stays set.
+
+.. list-table:: S21 at 1 GHz (dB) at every code, from the trim bench of ``signoff run signoff/lna.toml``
+   :header-rows: 1
+
+   * - corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - calibrated code
+   * - tt
+     - 10.16
+     - 10.59
+     - 10.98
+     - 11.32
+     - 11.63
+     - 11.92
+     - 12.18
+     - 12.42
+     - 4
+   * - ss_hot
+     - 9.71
+     - 10.14
+     - 10.53
+     - 10.88
+     - 11.19
+     - 11.47
+     - 11.74
+     - 11.98
+     - 5
+   * - ff_cold
+     - 10.71
+     - 11.12
+     - 11.49
+     - 11.82
+     - 12.11
+     - 12.39
+     - 12.64
+     - 12.87
+     - 2
+
+The calibrated code lies between 2 and 5 at every corner, and at 3, 4 or 5 in the 30 mismatch samples at tt (13, 16 and 1 of them). S21 at a fixed code spreads 0.9 to 1.0 dB over the corners. For the code to stay between 2 and 5, the target must lie above the gain half way between codes 1 and 2 at ff_cold (11.30 dB) and below the gain half way between codes 5 and 6 at ss_hot (11.61 dB), which leaves 0.20 and 0.11 dB to spare. The steps fall from 0.43 dB at code 0 to 0.24 dB at code 7, because each step adds one unit to a current of 2 to 8 units.
+
+Benches
+-------
+
+``signoff/lna.toml`` runs four benches on the schematic. Each deck instantiates the top cell by name, drives the trim code through one source ``vcode`` whose bits follow by behavioural sources, and calibrates first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - bench
+     - figures
+     - method
+   * - ``sp``
+     - ``s21_1g_db``, ``bw_3db_ghz``, ``s11_max_db``, ``s22_1g_db``, ``k_min``, ``k_min_code``, ``cal_code``
+     - ``benches/lna_sp.sp``: ``.sp`` from 0.1 to 10 GHz at 100 points a decade at every code, each written by ``wrs2p``; ``python -m bustle.bench.lna sp`` reads them with scikit-rf. S21, S11 and S22 are those of the calibrated code. The bandwidth is the first frequency above 1 GHz at which S21 falls 3 dB below its highest value from 0.2 to 1 GHz. ``k_min`` is the least Rollett factor over the band and all eight codes, counted as 0 wherever B1 is not positive, and ``k_min_code`` its code.
+   * - ``trim``
+     - ``gain_code0_db`` to ``gain_code7_db``, ``step_min_db``, ``step_max_db``, ``cal_code``
+     - ``benches/lna_trim.sp``: the calibration's own table of S21 at 1 GHz, written to ``gains.txt`` and read by ``python -m bustle.bench.lna trim``
+   * - ``op``
+     - ``idd_ma`` (at the calibrated code and at code 7), ``margin_min_mv``, ``cal_code``
+     - ``benches/lna_op.sp``: the operating point at every code, with the drain current and VDS,sat of every device saved (``benches/lna_op_probes.inc``, written by ``python -m bustle.bench.lna probes``). The margin is the least VDS - VDS,sat over the devices that conduct, apart from the trim mirror's switches, which work in triode by design; the post script prints it for every code with the device that sets it.
+   * - ``spread``
+     - ``gain_spread_db``
+     - ``python -m bustle.bench.lna_spread``: the trim deck under each corner of the specification, one ngspice process each, with the corner's model sections, temperature and supply written into signoff's header; the spread of the calibrated S21
+
+Two own rows judge ``op.margin_min_mv`` at least 0 at the corners and over the samples. They are stretch rows, printed and gating nothing.
+
+Results
+-------
+
+.. list-table:: ``signoff run signoff/lna.toml`` on the schematic (signoff 1.6c); corners at the calibrated code, the samples at tt
+   :header-rows: 1
+   :widths: 30 12 12 12 18 16
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - 30 samples, worst
+     - limit
+   * - S21 at 1 GHz (dB)
+     - 11.63
+     - 11.47
+     - 11.49
+     - 11.34
+     - at least 10
+   * - 3 dB bandwidth (GHz)
+     - 2.47
+     - 2.42
+     - 2.53
+     - 2.45
+     - at least 2
+   * - worst S11, 0.2 to 2 GHz (dB)
+     - -12.74
+     - -12.32
+     - -12.81
+     - -12.59
+     - at most -10
+   * - S22 at 1 GHz (dB)
+     - -3.92
+     - -3.68
+     - -3.91
+     -
+     -
+   * - supply current at the calibrated code and at code 7 (mA)
+     - 4.62, 5.35
+     - 4.63, 5.09
+     - 4.37, 5.67
+     - 5.66
+     - at most 6
+   * - least trim step (dB)
+     - 0.242
+     - 0.241
+     - 0.232
+     - 0.228
+     - at least 0.1
+   * - largest trim step (dB)
+     - 0.430
+     - 0.434
+     - 0.409
+     - 0.476
+     - at most 1.0
+   * - least Rollett K over all codes
+     - 1.91
+     - 1.87
+     - 1.94
+     -
+     - at least 1
+   * - least VDS - VDS,sat at any code (mV)
+     - 58
+     - 22
+     - 49
+     - 42
+     - at least 0 (stretch)
+   * - spread of the calibrated S21 over the corners (dB)
+     - 0.16
+     -
+     -
+     -
+     - at most 1.0 (stretch)
+
+Every binding row built here is met on the schematic. The smallest margins are 0.42 GHz of bandwidth at ss_hot, 0.33 mA of supply current at ff_cold at code 7 (code 7 is not the calibrated code there), and 2.3 dB of S11 at ss_hot. The least Rollett factor lies at 10 GHz, the top of the band, at code 0 or 1, and falls with frequency, so K above 10 GHz is not judged. S22 of about -3.9 dB is judged by no row: ``rfout`` is a current output whose impedance is set by the two NMOS devices' 1/gm and the PMOS source, not matched to 50 ohm.
+
+Which device sets each figure, from the study's hand analysis and the runs above:
+
+- S21 is set by the output device's and the pair's transconductance over the input conductance, and so by the trimmed current.
+- The bandwidth is set by the pole at X. C_X is about 150 fF (M1's Cdd 66 fF, the output device's gate 72 fF, Miller 12 fF) against R_X of about 384 ohm, the load in parallel with M1's output.
+- S11 near 2 GHz is set by the pair's gate and Miller capacitance at ``rfin``.
+- The supply current at code 7 is set by the trim mirror's full scale times the source ratio of 8, plus M1's 1.25 mA and the pair's PMOS half.
+- The least margin is that of a unit of the trim mirror at ss_hot (``xdut.xoutput.xtrim.xmirror1_6``) and of its reference cascode at ff_cold. The op bench prints the device for every code.
+
+The run took 38 s on 8 cores, of which the 30 samples of the three benches take most.
+
+Headroom
+~~~~~~~~
+
+``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range are not run yet; they come with the corner-crossing step.
+
+Noise and linearity on the study benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's NF and IIP3 rows come with the LNA's noise and linearity benches and are on ``signoff/pending``. The study benches, run on the top cell with ``python -m bustle.lna.study lna_nc_m100_29829468``, give these figures at the calibrated code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - NF at 1 GHz (dB)
+     - 4.12
+     - 4.61
+     - 3.52
+     - at most 5
+   * - IIP3 (dBm)
+     - -0.85
+     - -1.30
+     - -1.53
+     - at least -5
+
+NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise. Of F - 1 = 1.89 at ss_hot, M1 gives 0.46, the output stage 0.38, the load 0.38, RS 0.30 and the pair 0.36.
+
+Second methods
+--------------
+
+Every figure that the benches compute in Python is compared once with a second method in ``tests/test_lna_benches.py``, which runs in CI in about 5 s. Each LNA figure is taken at tt at code 3 on the top cell's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - figure
+     - bench
+     - second method
+     - held to
+   * - S21 at 1 GHz
+     - 11.321 dB from ``.sp``
+     - 11.321 dB from ``.ac`` between 50 ohm resistors
+     - 0.1 dB
+   * - S11 at 0.2 GHz
+     - -20.01 dB
+     - -20.80 dB from ``input_admittance`` with M1's gm, gmb and gds from the operating point and 614 fF at ``rfin``
+     - 1 dB; with M1's conductance doubled the hand figure lies 4.9 dB away and fails
+   * - 3 dB bandwidth
+     - 2.50 GHz
+     - f_X of 2.92 GHz from ``pole_at_x`` (C_X 154 fF, R_X 354 ohm)
+     - 25 %
+   * - ``k_min``
+     - ``s_figures`` on Touchstone files written by hand
+     - K of 1.292 worked by hand, and 0 where B1 is not positive
+     - exact
+
+The S21 comparison checks the bench's ports (z0 of 50 ohm, the DC blocks and S21 = 2 v(port2)), since both runs solve the same small-signal circuit. The hand conductance at ``rfin`` reads 0.32 mS (1.9 %) high. The hand figure leaves out M1's gate filter capacitor, which is not a perfect AC ground at 0.2 GHz (about -0.3 mS), and the 20 kOhm feedback of the pair's NMOS half (about +0.25 mS); the rest of the difference was not traced. The post scripts' tests feed made-up run folders, with missing and garbled files that must fail, and both orders wherever a worst is picked.
+
+Not yet done
+------------
+
+- The layout, its extraction and every row's figure on the extracted netlist (the LNA layout step). The op bench reads device probes by their schematic names, which an extracted netlist renumbers.
+- The noise and im3 benches with their rows, and the crossings of supply and temperature outside CI.
+- The faults of the LNA (input device at half width, a shorted trim bit), which come with the layout.

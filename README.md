@@ -2,7 +2,7 @@
 
 BUSTLE is a library of analog layout primitives for the IHP SG13G2 1.2 V CMOS process and of the RF blocks built from them. Each primitive is an Hdl21 generator for its schematic and a KLayout script for its layout, and both read one frozen parameter set in `bustle/params`, so W, L, fingers, trim legs, dummies and ring are written once. The cell name is made from the parameters.
 
-The first cells are the 3-bit trim mirrors (NMOS and PMOS regulated-cascode current sources, each in its own tap ring with dummies at every row end), the differential pairs with their tails, the cascode stacks, the rppd reference ladder of the flash ADC, a matched pair of cmim capacitor groups and the standalone guard ring with dummies. The inductorless wideband LNA with a trimmable bias, the RF detector, the 4-bit flash ADC and the self-tuning loop follow. The LNA study compared three forms of the LNA at the schematic level and chose the noise-cancelling form. The datasheets and the study are in `doc/`.
+The first cells are the 3-bit trim mirrors (NMOS and PMOS regulated-cascode current sources, each in its own tap ring with dummies at every row end, and a third NMOS one sized for the LNA's 6.6 uA reference), the differential pairs with their tails, the cascode stacks, the rppd reference ladder of the flash ADC, a matched pair of cmim capacitor groups and the standalone guard ring with dummies. The inductorless wideband LNA with a trimmable bias, the RF detector, the 4-bit flash ADC and the self-tuning loop follow. The LNA study compared three forms of the LNA at the schematic level and chose the noise-cancelling form, and the LNA top cell is built from it at the schematic level with its S-parameter, trim, operating-point and spread benches; its layout follows. The datasheets and the study are in `doc/`.
 
 ## Tools
 
@@ -29,14 +29,14 @@ Either command first creates `.venv` and installs the project into it (`make set
 
 | path | contents |
 |---|---|
-| `bustle/params` | parameter sets, cell names, rule values, row placement |
+| `bustle/params` | parameter sets, cell names, rule values, row placement; `bustle/params/lna.py` holds the LNA's parts and top cell |
 | `bustle/schematic` | Hdl21 generators; `python -m bustle.schematic [CELL]` writes `build/netlist/CELL.spice` |
 | `bustle/layout` | KLayout scripts; `klayout -zz -r bustle/layout/run.py -rd cell=CELL` writes `build/gds/CELL.gds` |
-| `bustle/bench` | post scripts of the benches |
+| `bustle/bench` | post scripts of the benches, the LNA's calibration twin (`calibrate.py`) and spread command (`lna_spread.py`) |
 | `bustle/checks` | the ring and dummy check |
 | `bustle/analysis` | the kit's device tables (`python -m bustle.analysis.devices` writes `build/analysis`) and the LNA's hand analysis |
-| `bustle/lna` | the LNA study's three forms, their shared parts, and the study driver (`python -m bustle.lna.study MODULE`) |
-| `benches` | ngspice decks |
+| `bustle/lna` | the LNA's generators (the study's three forms on shared parts; the top cell is the noise-cancelling one) and the study driver (`python -m bustle.lna.study MODULE`, or the top cell's name) |
+| `benches` | ngspice decks, and `calibrate.inc`, the trim calibration that every LNA deck includes |
 | `signoff` | configurations, the locked limits, `pending` |
 | `tests` | pytest; `tests/cases` holds inputs written here, `tests/faults` the fault patches |
 | `doc` | datasheets and the design review table |
