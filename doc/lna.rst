@@ -306,6 +306,246 @@ The specification's NF and IIP3 rows come with the LNA's noise and linearity ben
 
 NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise. Of F - 1 = 1.89 at ss_hot, M1 gives 0.46, the output stage 0.38, the load 0.38, RS 0.30 and the pair 0.36.
 
+Trim mirror in place
+--------------------
+
+The trim mirror of the output stage (``xdut.xoutput.xtrim``) is fed by a PMOS mirror of 2 um from the stage's reference diode (16 um), out of which the bias draws 52.5 uA, so it takes a nominal 6.56 uA (6.7 uA at tt, from its current at code 0). Its unit gates are filtered from its reference diode by 100 kOhm of rhigh (``xtrim_filter``) into 2 pF of cmim (``xtrim_filter_cap``). It sinks 4 x Iref x (2 + code) out of the PMOS source diode (``source_diode``, 45 um at L 0.2 um), whose gate line the 360 um source copies eight times into ``rfout`` through a second filter of 100 kOhm and 4 pF.
+
+Testbench
+~~~~~~~~~
+
+The testbench places the mirror in a harness that ``harness()`` in ``bustle/bench/lna_trim_place.py`` builds from ``LNA.output`` with the functions of ``bustle/lna/parts.py`` and ``trim_mirror``. The harness holds every device of the output stage on the mirror's nets, under the stage's own instance names: the reference diode with its filter, the 2 um reference mirror, the trim mirror with its gate filter, the source diode with its filter, and the source. The output device, its coupling capacitor and its feedback resistor are left out, because they touch only ``rfout``. The stage's ``source_diode`` net is split into the ports ``out`` and ``diode`` so that a bench source can sit between them. The harness is named ``lna_trim_place_`` with the digest of the output stage's parameters (``lna_trim_place_24aef48b`` for the top cell), and a second harness (``_short``) replaces the gate filter resistor by a short while its capacitor stays.
+
+Before any run the driver netlists the LNA top cell and both harnesses from the one parameter set and compares them. Every harness device must match the stage's in model, size and connections, the mirror cell must be the same subcircuit, and no device of the stage that the harness leaves out may sit on the harness's inner nets. A change of the stage's parameters therefore changes the harness with it, and a change of the stage's structure fails the check.
+
+.. list-table:: Harness ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - port
+     - use in the testbench
+   * - ``reference``
+     - the stage's reference diode, 52.5 uA drawn out by an ideal sink
+   * - ``trim0`` to ``trim2``
+     - trim bits, active high, 0 V or VDD
+   * - ``out``
+     - the trim mirror's output
+   * - ``diode``
+     - the source diode, joined to ``out`` through a voltage source that reads the mirror's current
+   * - ``rfout``
+     - the source's drain, held at 0.6 V (``rfout``'s DC at the calibrated code is 0.56 to 0.62 V)
+   * - ``vdd``, ``vss``
+     - 1.2 V and ground
+
+The transient deck (``benches/lna_trim_place_tran.sp``) runs at a fixed step of 0.2 ns, with the step also as the largest time step, and writes the record through ``linearize`` onto that grid. A record holds 1000 steps ahead of the first edge and 15000 steps (3 us) after each of the two edges, and its length is set by that count alone. Each trim bit has its own ramp of 1 ns, because the ``floor()`` of the project's code sources would switch in zero time. The code step goes from 0 to 7 and back to 0. The output step moves the source in series with the diode from 0 to 50 mV and back with edges of 1 ns, so ``out`` falls 50 mV below the diode and returns, at the calibrated code of the corner. The settled current of both states is taken from the operating point in the same deck, and each edge is judged against the current of the state that it goes to.
+
+An edge passes when both rules hold:
+
+- The current lies within 1 % of its settled value from the settling time on, and the settling time is at most 80 % of the window (2.4 us).
+- Each excursion of the error beyond 0.1 % of the settled current peaks at most 0.99 times the one before, so a ring must decay.
+
+The overshoot is the largest error on the far side of the settled value from the first excursion, in % of the current step. The settling time runs from the start of the edge to the first sample after the last one outside the band.
+
+Code step
+~~~~~~~~~
+
+.. list-table:: Code step from 0 to 7 and back; ``python -m bustle.bench.lna_trim_place``, schematic netlists
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - mirror current at code 0 and code 7 (uA)
+     - 53.90, 242.04
+     - 53.50, 239.94
+     - 54.51, 244.96
+   * - overshoot, 0 to 7 (% of the step)
+     - 17.4
+     - 13.7
+     - 21.7
+   * - settling to 1 %, 0 to 7 (ns)
+     - 799
+     - 894
+     - 684
+   * - overshoot, 7 to 0 (% of the step)
+     - 6.1
+     - 5.6
+     - 6.7
+   * - settling to 1 %, 7 to 0 (ns)
+     - 822
+     - 915
+     - 708
+   * - worst ratio of successive peaks
+     - 0.16
+     - 0.13
+     - 0.20
+   * - settling to 0.1 %, slower edge (ns)
+     - 1608
+     - 1848
+     - 1341
+   * - move of the filtered gate line, 0 to 7 and 7 to 0 (mV)
+     - +15.8, -18.3
+     - +16.2, -18.6
+     - +15.4, -17.9
+   * - passes
+     - yes
+     - yes
+     - yes
+
+Every edge settles and none rings. Each record holds only two excursions, the step itself and one overshoot. The overshoot is not the regulation loop's. The bit edges couple onto the filtered gate line, which moves by 15 to 19 mV and then returns through the 100 kOhm filter resistor, so the current decays back to its settled value over about a microsecond. The settling time is set by that filter and scales with it.
+
+Output step
+~~~~~~~~~~~
+
+.. list-table:: Output node stepped 50 mV down and back at the calibrated code; same run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - calibrated code
+     - 4
+     - 5
+     - 2
+   * - mirror current (uA)
+     - 161.46
+     - 186.74
+     - 108.95
+   * - current step (nA)
+     - 18.0
+     - 34.4
+     - 7.9
+   * - output resistance, 50 mV over the current step (MOhm)
+     - 2.78
+     - 1.46
+     - 6.36
+   * - current through the edge, down and back (uA)
+     - -16.0, +15.9
+     - -17.5, +17.5
+     - -13.9, +13.9
+   * - overshoot after the edge, down and back (% of the current)
+     - 0.85, 1.02
+     - 0.55, 0.74
+     - 1.21, 1.36
+   * - settling to 1 %, down and back (ns)
+     - 1.6, 2.4
+     - 1.8, 1.6
+     - 2.8, 2.6
+   * - settling to 0.1 %, down and back (ns)
+     - 5.0, 4.6
+     - 5.6, 5.2
+     - 4.4, 4.0
+   * - worst ratio of successive peaks
+     - 0.10
+     - 0.08
+     - 0.11
+   * - passes
+     - yes
+     - yes
+     - yes
+
+The current step is only 0.007 to 0.02 % of the current, because the mirror's gain-boosted output resistance is 1.5 to 6.4 MOhm at its feed of about 6.7 uA. The overshoot is therefore given in % of the current. In % of the step it would read 3000 to 19000 %. During the edge the out node's capacitance draws 14 to 18 uA. The regulation loop then overshoots once, by 0.5 to 1.4 % of the current, and holds the current within 0.1 % of its settled value 4 to 6 ns after the edge.
+
+Noise
+~~~~~
+
+The noise deck (``benches/lna_trim_place_noise.sp``) reads the current in a 0 V source between ``out`` and ``diode`` through a current-controlled voltage source of 1 V/A, so its output noise at 1 GHz is in A/sqrt(Hz). It runs at the calibrated code of each corner. The source diode's own noise partly flows through that source into the mirror's output capacitance. The noise of the mirror is therefore given as the total with the shares of the source diode, its filter and the source taken out.
+
+.. list-table:: Noise current into the source diode at 1 GHz (pA/sqrt(Hz)); same run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - total in the sensing source
+     - 4.718
+     - 5.154
+     - 3.868
+   * - source diode's own share
+     - 3.249
+     - 3.601
+     - 2.689
+   * - mirror, with the gate filter
+     - 3.415
+     - 3.682
+     - 2.775
+   * - mirror, filter resistor shorted
+     - 3.417
+     - 3.684
+     - 2.776
+   * - of which the output cascodes
+     - 2.943
+     - 3.232
+     - 2.407
+   * - of which the units
+     - 1.551
+     - 1.575
+     - 1.206
+   * - of which the amplifiers
+     - 0.715
+     - 0.725
+     - 0.633
+   * - reference mirror and reference diode, with the filter
+     - 0.004
+     - 0.003
+     - 0.004
+   * - reference mirror and reference diode, resistor shorted
+     - 0.050
+     - 0.045
+     - 0.040
+
+The output cascodes dominate the mirror's noise at 1 GHz, ahead of the units. Shorting the filter resistor raises the mirror's noise by less than 0.1 %, because the 2 pF capacitor that stays on the gate line already shunts the reference's noise at 1 GHz.
+
+The share of the LNA's noise factor comes from the study's noise bench (``benches/lna_study_noise.sp``, read by ``noise_results`` in ``bustle/bench/lna.py``) run by the same command on the top cell at the calibrated code. A device's share is its output noise over the source's, so the shares and 1 add up to F.
+
+.. list-table:: Share of the LNA's noise factor at 1 GHz; same run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - NF (dB)
+     - 4.12
+     - 4.61
+     - 3.52
+   * - trim mirror, ``xdut.xoutput.xtrim``
+     - 4.2e-8
+     - 3.5e-8
+     - 4.8e-8
+   * - of which the output cascodes
+     - 3.0e-8
+     - 2.7e-8
+     - 3.6e-8
+   * - of which the units
+     - 9.0e-9
+     - 6.5e-9
+     - 1.0e-8
+   * - filter resistor, ``xdut.xoutput.xtrim_filter``
+     - 7.2e-13
+     - 4.3e-13
+     - 8.0e-13
+   * - PMOS source, ``xdut.xoutput.xsource``, for comparison
+     - 0.21
+     - 0.26
+     - 0.15
+
+The trim mirror adds about 4e-8 to F, because its noise reaches ``rfout`` only through the source's gate filter (100 kOhm into 4 pF, about 0.4 MHz). Within it the output cascodes give about three quarters. The filter resistor's share is below 1e-12. The output stage's noise is the PMOS source's and the output device's (0.07 to 0.12), not the mirror's.
+
+Running
+~~~~~~~
+
+``python -m bustle.bench.lna_trim_place`` runs all three corners (``--corners`` picks some, ``--steps`` sets the steps after each edge). It writes ``build/lna_trim_place/CORNER/figures.json`` with one run folder a bench beside it, and fails when an edge does not settle or rings. Every figure above is from one run with the default 15000 steps, which took about 2 minutes with three ngspice processes of one thread each. ``tests/test_lna_trim_place.py`` checks the post-processing on made-up records worked by hand and runs the code step at tt with 6000 steps after each edge, which takes 17 to 21 s.
+
+Only the schematic netlists were run. The headroom case (ss, -40 C, 1.14 V), mismatch samples and codes other than the 0 to 7 step and the calibrated code were not run.
+
 Second methods
 --------------
 

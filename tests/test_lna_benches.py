@@ -391,7 +391,7 @@ def test_post_op_refuses_a_missing_file(tmp_path, name):
 def test_post_needs_a_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main(["op"]) == 2
-    assert bench.main(["noise", "."]) == 2
+    assert bench.main(["gain", "."]) == 2
 
 
 # corner spread

@@ -120,20 +120,20 @@ def test_touchstone_missing(tmp_path):
 
 def test_noise_figure_by_hand():
     # 4 k T0 Rs |2|^2 = 3.2031e-18 V^2/Hz, F = 1 + 1e-18 / 3.2031e-18 = 1.31220
-    assert study.noise_figure(1e-18, 2.0) == pytest.approx(1.1800, abs=1e-3)
-    assert study.noise_figure(0.0, 2.0) == 0.0
+    assert bench.noise_figure(1e-18, 2.0) == pytest.approx(1.1800, abs=1e-3)
+    assert bench.noise_figure(0.0, 2.0) == 0.0
     with pytest.raises(StudyError):
-        study.noise_figure(-1e-18, 2.0)
+        bench.noise_figure(-1e-18, 2.0)
     with pytest.raises(StudyError):
-        study.noise_figure(1e-18, 0.0)
+        bench.noise_figure(1e-18, 0.0)
 
 
 def test_noise_results_from_files():
-    result = study.noise_results(CASES / "noise")
+    result = bench.noise_results(CASES / "noise")
     assert result["nf_1g_db"] == pytest.approx(1.1800, abs=1e-3)
     assert result["shares_v2_hz"] == pytest.approx({"n.xdut.xrd.nr1": 6.4e-19, "n.xdut.xm1.nsg13_lv_nmos": 3.6e-19,
                                                     "r.xdut.xcfilter.r1": 0.0})
-    assert list(study.noise_budget(result["shares_v2_hz"])) == ["xrd", "xm1", "xcfilter"]
+    assert list(bench.noise_budget(result["shares_v2_hz"])) == ["xrd", "xm1", "xcfilter"]
 
 
 @pytest.mark.parametrize("name, old, new, message", [
@@ -149,14 +149,14 @@ def test_noise_results_garbled(tmp_path, name, old, new, message):
     path = tmp_path / "noise" / name
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(StudyError, match=message):
-        study.noise_results(tmp_path / "noise")
+        bench.noise_results(tmp_path / "noise")
 
 
 def test_noise_results_missing(tmp_path):
     shutil.copytree(CASES / "noise", tmp_path / "noise")
     (tmp_path / "noise" / "gain.txt").unlink()
     with pytest.raises(StudyError, match="no gain.txt"):
-        study.noise_results(tmp_path / "noise")
+        bench.noise_results(tmp_path / "noise")
 
 
 # two-tone
@@ -164,10 +164,10 @@ def test_noise_results_missing(tmp_path):
 A1, A3, AMPLITUDE = 3.0, -2.0, 0.02
 
 
-def record(extra=None, step=study.STEP, stop=300e-9, noise=0.0):
+def record(extra=None, step=bench.STEP, stop=300e-9, noise=0.0):
     """Matched input x at the port, source 2x, output a1 x + a3 x^3 plus any extra tone."""
     time = np.arange(round(stop / step) + 1) * step
-    low, high = study.TONES
+    low, high = bench.TONES
     x = AMPLITUDE * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time))
     y = A1 * x + A3 * x ** 3
     if extra:
@@ -180,11 +180,11 @@ def record(extra=None, step=study.STEP, stop=300e-9, noise=0.0):
 
 def ideal_iip3_dbm():
     amplitude = math.sqrt(4 * A1 / (3 * abs(A3)))
-    return 10 * math.log10(amplitude ** 2 / (2 * study.RS) / 1e-3)
+    return 10 * math.log10(amplitude ** 2 / (2 * bench.RS) / 1e-3)
 
 
 def test_two_tone_cubic():
-    result = study.two_tone(*record())
+    result = bench.two_tone(*record())
     assert result["pin_dbm"] == pytest.approx(10 * math.log10(AMPLITUDE ** 2 / 100 / 1e-3), abs=1e-6)
     assert result["iip3_dbm"] == pytest.approx(ideal_iip3_dbm(), abs=0.2)
     assert result["floor_dbm"] < -150
@@ -194,7 +194,7 @@ def test_two_tone_cubic():
 def test_two_tone_worse_product(product):
     # a spur in phase with one IM3 product triples it and lowers that side by 20 log10(3) / 2
     im3 = 0.75 * A3 * AMPLITUDE ** 3
-    result = study.two_tone(*record((product, 2 * im3)))
+    result = bench.two_tone(*record((product, 2 * im3)))
     assert result["worst_product_mhz"] == pytest.approx(product / 1e6)
     assert result["iip3_dbm"] == pytest.approx(ideal_iip3_dbm() - 10 * math.log10(3), abs=0.2)
     other = [side for side in result["sides"].values() if side["iip3_dbm"] != result["iip3_dbm"]]
@@ -203,33 +203,33 @@ def test_two_tone_worse_product(product):
 
 def test_two_tone_not_coherent():
     with pytest.raises(StudyError, match="not coherent"):
-        study.two_tone(*record(step=1 / 64.001e9))
+        bench.two_tone(*record(step=1 / 64.001e9))
     time, source, port, output = record()
     time = time.copy()
     time[100] += 1e-13
     with pytest.raises(StudyError, match="fixed step"):
-        study.two_tone(time, source, port, output)
+        bench.two_tone(time, source, port, output)
     with pytest.raises(StudyError, match="before the window"):
-        study.two_tone(*record(stop=250e-9))
+        bench.two_tone(*record(stop=250e-9))
     with pytest.raises(StudyError, match="not coherent"):
-        study.two_tone(*record(), periods=1)
+        bench.two_tone(*record(), periods=1)
 
 
 def test_two_tone_im3_under_floor():
     with pytest.raises(StudyError, match="floor"):
-        study.two_tone(*record(noise=1e-3))
+        bench.two_tone(*record(noise=1e-3))
 
 
 def test_record_garbled(tmp_path):
     path = tmp_path / "im3.txt"
     path.write_text("time v(source) v(port1) v(port2)\n0 0 0 0\n1e-12 0 0\n")
     with pytest.raises(StudyError):
-        study.read_record(path)
+        bench.read_record(path)
     path.write_text("time v(source) v(port1) v(port2)\n0 0 0 0\n1e-12 0 x 0\n")
     with pytest.raises(StudyError):
-        study.read_record(path)
+        bench.read_record(path)
     with pytest.raises(StudyError, match="no im3.txt"):
-        study.read_record(tmp_path / "absent" / "im3.txt")
+        bench.read_record(tmp_path / "absent" / "im3.txt")
 
 
 # operating point
@@ -316,13 +316,13 @@ def test_read_values_garbled(tmp_path):
     path = tmp_path / "op_code0.txt"
     path.write_text("rfin = 2.5e-01\nrfout 0.6\n")
     with pytest.raises(StudyError, match="line 2"):
-        study.read_values(path)
+        bench.read_values(path)
     path.write_text("rfin = 2.5e-01\nrfin = 2.5e-01\n")
     with pytest.raises(StudyError, match="twice"):
-        study.read_values(path)
+        bench.read_values(path)
     path.write_text("")
     with pytest.raises(StudyError, match="empty"):
-        study.read_values(path)
+        bench.read_values(path)
 
 
 # decks and parameters

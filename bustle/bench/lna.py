@@ -1,6 +1,6 @@
-"""Post scripts of the LNA benches: ``python -m bustle.bench.lna sp|trim|op [FOLDER]`` reads what the deck wrote in
-FOLDER (default $SIGNOFF_DIR) and prints the figures. ``python -m bustle.bench.lna probes`` writes the op bench's
-device probes from the LNA's schematic netlist."""
+"""Post scripts of the LNA benches: ``python -m bustle.bench.lna sp|trim|op|noise|im3 [FOLDER]`` reads what the deck
+wrote in FOLDER (default $SIGNOFF_DIR) and prints the figures. ``python -m bustle.bench.lna probes`` writes the op
+bench's device probes from the LNA's schematic netlist."""
 
 import math
 import os
@@ -20,6 +20,17 @@ FREQ = 1e9
 PEAK_BAND = (0.2e9, 1e9)
 S11_BAND = (0.2e9, 2e9)
 SWEEP = (0.1e9, 10e9)
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RL = 50.0
+
+# two-tone record; the step is 1/64 of a 1 GHz period and the window two periods of the 10 MHz grid
+TONES = (990e6, 1010e6)
+STEP = 1 / 64e9
+SETTLE = 100e-9
+PERIODS = 2
+FLOOR_MARGIN_DB = 10.0
 
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 OFF_CURRENT = 1e-7
@@ -338,6 +349,174 @@ def op_figures(values, mos):
     return figures
 
 
+# noise
+
+def noise_figure(output_noise, gain, temperature=T0, resistance=RS):
+    """NF (dB) from the output noise density (V^2/Hz) of everything but the source and the gain from its EMF."""
+    if not (math.isfinite(output_noise) and output_noise >= 0):
+        raise LnaBenchError(f"output noise {output_noise} V^2/Hz is not a density")
+    if not (math.isfinite(abs(gain)) and abs(gain) > 0):
+        raise LnaBenchError(f"gain {gain} is not usable")
+    source = 4 * BOLTZMANN * temperature * resistance * abs(gain) ** 2
+    return 10 * math.log10((output_noise + source) / source)
+
+
+def device_shares(pairs):
+    """Output noise density (V^2/Hz) of each device from the noise summary lines (V/sqrt(Hz)).
+
+    A device's own line carries its total, and its generators follow on lines named after it with a suffix.
+    """
+    names = [name for name, _ in pairs if name.startswith("onoise_") and name not in ("onoise_spectrum",
+                                                                                       "onoise_total")]
+    totals = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    shares = {}
+    for name, value in pairs:
+        if name not in names:
+            continue
+        if name in totals or not any(name.startswith(total + "_") for total in totals):
+            shares[name[len("onoise_"):]] = shares.get(name[len("onoise_"):], 0.0) + value ** 2
+    return shares
+
+
+def noise_results(folder):
+    gain_values = read_values(folder / "gain.txt")
+    pairs = read_lines(folder / "noise_spectrum.txt")
+    spectrum = {name: value for name, value in pairs}
+    for key in ("gain_re", "gain_im"):
+        if key not in gain_values:
+            raise LnaBenchError(f"gain.txt lacks {key}")
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if key not in spectrum:
+            raise LnaBenchError(f"noise_spectrum.txt lacks {key}")
+    gain = complex(gain_values["gain_re"], gain_values["gain_im"])
+    output = spectrum["onoise_spectrum"] ** 2
+
+    # the noise run's own gain must agree with the ac run's
+    if spectrum["inoise_spectrum"] <= 0:
+        raise LnaBenchError("input-referred noise is not positive")
+    noise_gain = spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"]
+    if abs(noise_gain / abs(gain) - 1) > 0.01:
+        raise LnaBenchError(f"noise gain {noise_gain:.4g} and ac gain {abs(gain):.4g} disagree")
+
+    shares = device_shares(pairs)
+    total = sum(shares.values())
+    if shares and abs(total / output - 1) > 0.02:
+        raise LnaBenchError(f"device shares sum to {total:.4g} V^2/Hz against {output:.4g}")
+    return {
+        "nf_1g_db": noise_figure(output, gain),
+        "gain_1g_db": 20 * math.log10(abs(gain)),
+        "output_noise_v2_hz": output,
+        "source_noise_v2_hz": 4 * BOLTZMANN * T0 * RS * abs(gain) ** 2,
+        "shares_v2_hz": dict(sorted(shares.items(), key=lambda item: -item[1])),
+    }
+
+
+def noise_budget(shares):
+    """Device shares summed over each instance at the DUT's top level."""
+    budget = {}
+    for key, value in shares.items():
+        path = key.split(".")
+        name = path[2] if len(path) > 3 and path[1] == "xdut" else "bench"
+        budget[name] = budget.get(name, 0.0) + value
+    return dict(sorted(budget.items(), key=lambda item: -item[1]))
+
+
+# two-tone
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LnaBenchError(f"no {path.name} in {path.parent}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise LnaBenchError(f"{path.name} is empty")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise LnaBenchError(f"{path.name}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 2:
+        raise LnaBenchError(f"{path.name}: expected time and three voltages a row")
+    if not np.all(np.isfinite(table)):
+        raise LnaBenchError(f"{path.name} holds a value that is not finite")
+    return table.T
+
+
+def grid(tones):
+    """Largest frequency of which both tones are multiples (Hz)."""
+    return float(math.gcd(*(round(tone) for tone in tones)))
+
+
+def window(time, settle=SETTLE, periods=PERIODS, tones=TONES):
+    """Slice of a uniform record holding exactly periods periods of the tones' common grid after settle."""
+    step = time[1] - time[0]
+    if np.any(np.abs(np.diff(time) - step) > 1e-6 * step):
+        raise LnaBenchError("record is not on one fixed step")
+    length = periods / grid(tones)
+    start = settle / step
+    count = length / step
+    if periods < 2 or abs(start - round(start)) > 1e-6 or abs(count - round(count)) > 1e-6:
+        raise LnaBenchError(f"window of {periods} periods of {grid(tones) / 1e6:g} MHz from {settle * 1e9:g} ns is "
+                            f"not coherent with the {step * 1e12:g} ps step")
+    for tone in tones:
+        cycles = tone * length
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise LnaBenchError(f"{tone / 1e6:g} MHz is not coherent with the {length * 1e9:g} ns window")
+    start, count = round(start), round(count)
+    if start + count > len(time):
+        raise LnaBenchError(f"record ends at {time[-1] * 1e9:g} ns, before the window does")
+    return slice(start, start + count)
+
+
+def spectrum(values):
+    """Complex amplitude of each bin of a coherent record."""
+    return 2 * np.fft.rfft(values) / len(values)
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3) if watts > 0 else -math.inf
+
+
+def two_tone(time, source, port, output, tones=TONES, settle=SETTLE, periods=PERIODS, rs=RS, rl=RL):
+    """IIP3 from a two-tone record; the worse IM3 product sets the figure."""
+    cut = window(time, settle, periods, tones)
+    length = periods / grid(tones)
+    bin_of = lambda frequency: round(frequency * length)
+    v_port = spectrum(port[cut])
+    current = spectrum((source[cut] - port[cut]) / rs)
+    v_out = spectrum(output[cut])
+    low, high = sorted(tones)
+    products = {low: 2 * low - high, high: 2 * high - low}
+
+    # floor from the bins that no product of the two tones can reach
+    bins = np.arange(len(v_out))
+    free = (bins % periods != 0) & (bins >= bin_of(low / 2)) & (bins <= bin_of(1.5 * high))
+    if not np.any(free):
+        raise LnaBenchError("no free bin for the noise floor")
+    floor = dbm(float(np.median(np.abs(v_out[free]) ** 2)) / (2 * rl))
+
+    sides = {}
+    for tone, product in products.items():
+        pin = dbm(0.5 * float(np.real(v_port[bin_of(tone)] * np.conj(current[bin_of(tone)]))))
+        if not math.isfinite(pin):
+            raise LnaBenchError(f"no power enters the input at {tone / 1e6:g} MHz")
+        fundamental = dbm(abs(v_out[bin_of(tone)]) ** 2 / (2 * rl))
+        im3 = dbm(abs(v_out[bin_of(product)]) ** 2 / (2 * rl))
+        if im3 < floor + FLOOR_MARGIN_DB:
+            raise LnaBenchError(f"IM3 at {product / 1e6:g} MHz is {im3:.1f} dBm, within {FLOOR_MARGIN_DB:g} dB of "
+                                f"the floor at {floor:.1f} dBm")
+        sides[tone] = {"pin_dbm": pin, "fundamental_dbm": fundamental, "im3_dbm": im3,
+                       "iip3_dbm": pin + (fundamental - im3) / 2, "im3_dbc": im3 - fundamental}
+    worst = min(sides, key=lambda tone: sides[tone]["iip3_dbm"])
+    return {
+        "iip3_dbm": sides[worst]["iip3_dbm"],
+        "im3_dbc": sides[worst]["im3_dbc"],
+        "pin_dbm": sides[worst]["pin_dbm"],
+        "worst_product_mhz": products[worst] / 1e6,
+        "floor_dbm": floor,
+        "sides": {f"{tone / 1e6:g}": side for tone, side in sides.items()},
+    }
+
+
 # post scripts
 
 def number(value):
@@ -392,7 +571,32 @@ def post_op(folder):
     return lines
 
 
-POSTS = {"sp": post_sp, "trim": post_trim, "op": post_op}
+def post_noise(folder):
+    folder = Path(folder)
+    code = read_code(folder)
+    result = noise_results(folder)
+    source = result["source_noise_v2_hz"]
+    lines = [f"nf_1g_db = {number(result['nf_1g_db'])}",
+             f"noise figure at code {code}, S21 {result['gain_1g_db'] + 20 * math.log10(2):.3f} dB"]
+    for name, value in noise_budget(result["shares_v2_hz"]).items():
+        lines.append(f"share of F - 1: {name} {value / source:.4f}")
+    return lines
+
+
+def post_im3(folder):
+    folder = Path(folder)
+    code = read_code(folder)
+    result = two_tone(*read_record(folder / "im3.txt"))
+    lines = [f"{name} = {number(result[name])}" for name in ("iip3_dbm", "im3_dbc", "pin_dbm")]
+    lines.append(f"at code {code} the product at {result['worst_product_mhz']:g} MHz sets the figure; "
+                 f"floor {result['floor_dbm']:.1f} dBm")
+    for tone, side in result["sides"].items():
+        lines.append(f"tone {tone} MHz: input {side['pin_dbm']:.2f} dBm, IM3 {side['im3_dbc']:.2f} dBc, "
+                     f"IIP3 {side['iip3_dbm']:.2f} dBm")
+    return lines
+
+
+POSTS = {"sp": post_sp, "trim": post_trim, "op": post_op, "noise": post_noise, "im3": post_im3}
 PROBES = Path(__file__).resolve().parents[2] / "benches" / "lna_op_probes.inc"
 
 
