@@ -21,9 +21,8 @@ from bustle.bench.handcheck import HandCheckError, run_deck
 from bustle.bench import lna as lna_bench
 from bustle.bench.lna import MOS_MODELS, LnaBenchError
 from bustle.lna import cancelling, study
-from bustle.lna.parts import add_capacitor, add_fingers, resistor
+from bustle.lna.parts import add_trimmed_source
 from bustle.params.lna import LNA, Output, digest
-from bustle.schematic.trimmirror import trim_mirror
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -86,44 +85,7 @@ def harness(params: Output, filtered: bool = True) -> h.Module:
     rfout = module.add(h.Inout(name="rfout", desc="source drain"))
     vdd = module.add(h.Inout(name="vdd", desc="supply"))
     vss = module.add(h.Inout(name="vss", desc="ground"))
-    nets = {name: module.add(h.Signal(name=name)) for name in ["reference_gate", "trim_reference", "source_gate"]}
-    trim_gate = module.add(h.Signal(name="trim_gate")) if filtered else nets["trim_reference"]
-    filter_resistor = resistor("rhigh", params.filter_resistance, params.filter_resistor_w)
-
-    # reference scaled down for the trim mirror
-    scaled_w = params.reference_w / params.source_ratio
-    add_fingers(module, "p", params.reference_w, params.reference_l, params.finger_w, reference, reference, vdd, vdd,
-                "reference_diode")
-    module.add(filter_resistor(p=reference, n=nets["reference_gate"], b=vss), name="reference_filter")
-    add_capacitor(module, params.filter_capacitance, nets["reference_gate"], vdd, "reference_filter_cap")
-    add_fingers(module, "p", scaled_w, params.reference_l, scaled_w, nets["trim_reference"], nets["reference_gate"],
-                vdd, vdd, "reference_mirror")
-
-    # trim mirror and its gate filter
-    mirror = trim_mirror(params.mirror)
-    module.add(mirror(iref=nets["trim_reference"], gate=trim_gate, out=out,
-                      **dict(zip(params.mirror.trim_ports, trims)), vdd=vdd, vss=vss), name="trim")
-    if filtered:
-        module.add(filter_resistor(p=nets["trim_reference"], n=trim_gate, b=vss), name="trim_filter")
-    add_capacitor(module, params.filter_capacitance, trim_gate, vss, "trim_filter_cap")
-
-    # source diode, its filter and the source device
-    if params.source_degeneration:
-        diode_top = module.add(h.Signal(name="source_diode_top"))
-        source_top = module.add(h.Signal(name="source_top"))
-        ratio = params.source_ratio
-        module.add(resistor("rppd", params.source_degeneration * ratio, params.degeneration_resistor_w / ratio)(
-            p=vdd, n=diode_top, b=vss), name="source_diode_degeneration")
-        module.add(resistor("rppd", params.source_degeneration, params.degeneration_resistor_w)(
-            p=vdd, n=source_top, b=vss), name="source_degeneration")
-    else:
-        diode_top = source_top = vdd
-    add_fingers(module, "p", params.source_w / params.source_ratio, params.source_l, params.finger_w, diode, diode,
-                diode_top, vdd, "source_diode")
-    module.add(filter_resistor(p=diode, n=nets["source_gate"], b=vss), name="source_filter")
-    add_capacitor(module, 2 * params.filter_capacitance, nets["source_gate"], vdd, "source_filter_cap")
-    add_fingers(module, "p", params.source_w, params.source_l, params.finger_w, rfout, nets["source_gate"], source_top,
-                vdd, "source")
+    add_trimmed_source(module, params, reference, trims, out, diode, rfout, vdd, vss, gate_filter=filtered)
     return module
 
 

@@ -112,6 +112,52 @@ def gate_replica(params: Replica) -> h.Module:
     return module
 
 
+def add_trimmed_source(module, params, reference, trims, out, diode, rfout, vdd, vss, gate_filter=True):
+    """The output stage's current source: the reference diode and its scaled mirror, the trim mirror with its gate
+    filter, and the PMOS source diode that the mirror's ``out`` pulls on, copied into ``rfout``. ``out`` and
+    ``diode`` are one net in the stage; a testbench may part them. Without ``gate_filter`` the mirror's gate line is
+    tied to its diode and the filter capacitor stays.
+    """
+    nets = {name: module.add(h.Signal(name=name)) for name in ["reference_gate", "trim_reference", "source_gate"]}
+    trim_gate = module.add(h.Signal(name="trim_gate")) if gate_filter else nets["trim_reference"]
+    filter_resistor = resistor("rhigh", params.filter_resistance, params.filter_resistor_w)
+
+    # reference scaled down for the trim mirror
+    scaled_w = params.reference_w / params.source_ratio
+    add_fingers(module, "p", params.reference_w, params.reference_l, params.finger_w, reference, reference, vdd, vdd,
+                "reference_diode")
+    module.add(filter_resistor(p=reference, n=nets["reference_gate"], b=vss), name="reference_filter")
+    add_capacitor(module, params.filter_capacitance, nets["reference_gate"], vdd, "reference_filter_cap")
+    add_fingers(module, "p", scaled_w, params.reference_l, scaled_w, nets["trim_reference"], nets["reference_gate"],
+                vdd, vdd, "reference_mirror")
+
+    # trim mirror, the one owner of the stage's current, with its gate filter
+    mirror = trim_mirror(params.mirror)
+    module.add(mirror(iref=nets["trim_reference"], gate=trim_gate, out=out,
+                      **dict(zip(params.mirror.trim_ports, trims)), vdd=vdd, vss=vss), name="trim")
+    if gate_filter:
+        module.add(filter_resistor(p=nets["trim_reference"], n=trim_gate, b=vss), name="trim_filter")
+    add_capacitor(module, params.filter_capacitance, trim_gate, vss, "trim_filter_cap")
+
+    # pmos source, a scaled copy of the diode the trim mirror pulls on; its filter capacitor is its RF ground
+    if params.source_degeneration:
+        diode_top = module.add(h.Signal(name="source_diode_top"))
+        source_top = module.add(h.Signal(name="source_top"))
+        ratio = params.source_ratio
+        module.add(resistor("rppd", params.source_degeneration * ratio, params.degeneration_resistor_w / ratio)(
+            p=vdd, n=diode_top, b=vss), name="source_diode_degeneration")
+        module.add(resistor("rppd", params.source_degeneration, params.degeneration_resistor_w)(
+            p=vdd, n=source_top, b=vss), name="source_degeneration")
+    else:
+        diode_top = source_top = vdd
+    add_fingers(module, "p", params.source_w / params.source_ratio, params.source_l, params.finger_w, diode, diode,
+                diode_top, vdd, "source_diode")
+    module.add(filter_resistor(p=diode, n=nets["source_gate"], b=vss), name="source_filter")
+    add_capacitor(module, 2 * params.filter_capacitance, nets["source_gate"], vdd, "source_filter_cap")
+    add_fingers(module, "p", params.source_w, params.source_l, params.finger_w, rfout, nets["source_gate"], source_top,
+                vdd, "source")
+
+
 def output_stage(params: Output) -> h.Module:
     """``x`` is AC-coupled into the NMOS output device, so the form sets X's DC freely. The gate loads X with about
     1.5 fF per um of ``device_w`` (gate and Miller, 60 um gives 90 fF). ``reference`` is a PMOS diode from which
@@ -135,43 +181,8 @@ def output_stage(params: Output) -> h.Module:
     trims = [module.add(h.Input(name=f"trim{bit}", desc=f"trim bit {bit}, active high")) for bit in range(3)]
     vdd = module.add(h.Inout(name="vdd", desc="supply"))
     vss = module.add(h.Inout(name="vss", desc="ground"))
-    nets = {name: module.add(h.Signal(name=name)) for name in
-            ["reference_gate", "trim_reference", "trim_gate", "source_diode", "source_gate", "gate"]}
-    filter_resistor = resistor("rhigh", params.filter_resistance, params.filter_resistor_w)
-
-    # reference scaled down for the trim mirror
-    scaled_w = params.reference_w / params.source_ratio
-    add_fingers(module, "p", params.reference_w, params.reference_l, params.finger_w, reference, reference, vdd, vdd,
-                "reference_diode")
-    module.add(filter_resistor(p=reference, n=nets["reference_gate"], b=vss), name="reference_filter")
-    add_capacitor(module, params.filter_capacitance, nets["reference_gate"], vdd, "reference_filter_cap")
-    add_fingers(module, "p", scaled_w, params.reference_l, scaled_w, nets["trim_reference"], nets["reference_gate"],
-                vdd, vdd, "reference_mirror")
-
-    # trim mirror, the one owner of the stage's current, with its gate filter
-    mirror = trim_mirror(params.mirror)
-    module.add(mirror(iref=nets["trim_reference"], gate=nets["trim_gate"], out=nets["source_diode"],
-                      **dict(zip(params.mirror.trim_ports, trims)), vdd=vdd, vss=vss), name="trim")
-    module.add(filter_resistor(p=nets["trim_reference"], n=nets["trim_gate"], b=vss), name="trim_filter")
-    add_capacitor(module, params.filter_capacitance, nets["trim_gate"], vss, "trim_filter_cap")
-
-    # pmos source, a scaled copy of the diode the trim mirror pulls on; its filter capacitor is its RF ground
-    if params.source_degeneration:
-        diode_top = module.add(h.Signal(name="source_diode_top"))
-        source_top = module.add(h.Signal(name="source_top"))
-        ratio = params.source_ratio
-        module.add(resistor("rppd", params.source_degeneration * ratio, params.degeneration_resistor_w / ratio)(
-            p=vdd, n=diode_top, b=vss), name="source_diode_degeneration")
-        module.add(resistor("rppd", params.source_degeneration, params.degeneration_resistor_w)(
-            p=vdd, n=source_top, b=vss), name="source_degeneration")
-    else:
-        diode_top = source_top = vdd
-    add_fingers(module, "p", params.source_w / params.source_ratio, params.source_l, params.finger_w,
-                nets["source_diode"], nets["source_diode"], diode_top, vdd, "source_diode")
-    module.add(filter_resistor(p=nets["source_diode"], n=nets["source_gate"], b=vss), name="source_filter")
-    add_capacitor(module, 2 * params.filter_capacitance, nets["source_gate"], vdd, "source_filter_cap")
-    add_fingers(module, "p", params.source_w, params.source_l, params.finger_w, rfout, nets["source_gate"], source_top,
-                vdd, "source")
+    nets = {name: module.add(h.Signal(name=name)) for name in ["source_diode", "gate"]}
+    add_trimmed_source(module, params, reference, trims, nets["source_diode"], nets["source_diode"], rfout, vdd, vss)
 
     # output device, a diode at DC through the feedback resistor and a current source at RF
     add_fingers(module, "n", params.device_w, params.device_l, params.finger_w, rfout, nets["gate"], vss, vss,
