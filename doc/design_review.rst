@@ -8,7 +8,7 @@ current is set by a 3-bit trim mirror, which makes the gain trimmable. In
 release 3 an RF power detector, a 4-bit flash ADC and a self-tuning loop choose
 the trim code on chip.
 
-The primitives are built and run through ``signoff run signoff/primitives.toml``: the NMOS and PMOS 3-bit trim mirrors, the NMOS trim mirror sized for the LNA's reference, the differential pairs, the cascode stacks, the rppd reference ladder, the cmim ratio pair and the standalone guard ring with dummies. The verdict is OPEN while the extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet of the primitives gives the reason). The LNA study (the page *LNA study*) compared three LNA forms at the schematic level, with the kit's device tables and the hand analysis of ``bustle/analysis``, and chose the noise-cancelling form. The LNA top cell is built at the schematic level with its sp, trim, op and spread benches, and ``signoff run signoff/lna.toml`` judges it at the three corners and over 30 samples (the page *LNA*). Its noise and linearity benches, its layout, the detector and the ADC are not built yet. A row whose cover comes from a later step stays on ``signoff/pending`` until that step is done. The steps are named as in the plan (section Order of work): LNA schematic benches, LNA layout with its faults, corner crossings and self-tuning.
+The primitives are built and run through ``signoff run signoff/primitives.toml``: the NMOS and PMOS 3-bit trim mirrors, the NMOS trim mirror sized for the LNA's reference, the differential pairs, the cascode stacks, the rppd reference ladder, the cmim ratio pair and the standalone guard ring with dummies. The verdict is OPEN while the extraction of the p-tap ring cell stands on ``signoff/pending`` as a fault of the tool (the datasheet of the primitives gives the reason). The LNA study (the page *LNA study*) compared three LNA forms at the schematic level, with the kit's device tables and the hand analysis of ``bustle/analysis``, and chose the noise-cancelling form. The LNA top cell is built at the schematic level with its sp, trim, op, noise, im3 and spread benches, and ``signoff run signoff/lna.toml`` judges it at the three corners and over 30 samples (the page *LNA*). Its layout, the detector and the ADC are not built yet. A row whose cover comes from a later step stays on ``signoff/pending`` until that step is done. The steps are named as in the plan (section Order of work): LNA schematic benches, LNA layout with its faults, corner crossings and self-tuning.
 
 Rows 1 to 9 are the findings of the design review of the plan. Rows 7.1 to 7.4
 are the cases of the second review of the plan. These four cases were found by
@@ -66,9 +66,14 @@ Findings
        gm-boosted common gate and a noise-cancelling form. Every mirror gate
        that feeds the signal path has an RC filter of a few MHz.
      - LNA study: NF per form at three corners with each device's share and
-       the hand terms; the plain cascade misses with 6.00 dB at ss_hot and the
-       chosen form reaches 4.51 dB. ``nf_1g`` in the LNA schematic benches, on
-       ``signoff/pending`` until then.
+       the hand terms; the plain cascade misses with 6.00 dB at ss_hot. The
+       rows ``nf_1g`` and ``nf_1g_mc`` of ``signoff run signoff/lna.toml`` on
+       the top cell's schematic: 4.61 dB at ss_hot, 4.22 dB at worst over 30
+       samples, with each contributor's share in the datasheet (the gate
+       filters keep the bias mirrors and the trim mirror under 0.1 % of
+       F - 1). ``tests/test_lna_noise_im3.py`` holds NF at tt to
+       ``cancelling_noise`` within 1 dB (4.125 and 4.145 dB). The extracted
+       figure waits for the LNA layout.
    * - 3
      - X as a voltage node
      - A resistive load lets X swing 5 to 6 times the input, which gives an
@@ -78,10 +83,15 @@ Findings
      - v_x/v_in is a budgeted figure, and every form is judged on NF,
        bandwidth and IIP3 together at ss_hot.
      - LNA study: two-tone IIP3 per form at three corners; the plain cascade
-       gives -8.3 dBm and the gm-boosted form -12.9 dBm at ss_hot, the chosen
-       form -0.6 dBm; ``cascaded_vip3`` with v_x/v_in in the hand analysis.
-       ``iip3`` in the LNA schematic benches, on ``signoff/pending`` until
-       then.
+       gives -8.3 dBm and the gm-boosted form -12.9 dBm at ss_hot;
+       ``cascaded_vip3`` with v_x/v_in in the hand analysis. The rows
+       ``iip3`` and ``iip3_mc`` of ``signoff run signoff/lna.toml`` on the top
+       cell's schematic: -1.99 dBm at worst (ff_cold), -1.80 dBm over 30
+       samples. The study's window from 100 ns read IIP3 0.5 dB high; the
+       bench's window starts at 500 ns. ``tests/test_lna_noise_im3.py``
+       checks the post script on a known cubic and the IM3 slope from -35 to
+       -30 dBm; the slope from -30 to -25 dBm (2.6) is a listed miss. The
+       extracted figure waits for the LNA layout.
    * - 4
      - W/2 fault cannot fail S11
      - At W/2 the current of M1 falls only from 1.20 to 1.04 mA, and S11 stays
@@ -92,10 +102,11 @@ Findings
        S11 entry, because the match is not weakened to catch a fault. The
        entry stays and is listed as a known miss (see below).
      - LNA study: M1 at half width in each form at tt and ss_hot; S11 stays
-       at -12.1 dB or better in every form, and NF on the chosen form rises
-       only to 4.81 dB at ss_hot, so on its schematic neither entry fails. Both
+       at -12.1 dB or better in every form. On the top cell's schematic M1 at
+       half width gives NF 4.41 and 4.96 dB and S11 -13.57 and -12.48 dB at
+       tt and ss_hot (the page *LNA*), so neither entry fails there. Both
        fault entries come with the LNA layout and are on
-       ``signoff/pending``.
+       ``signoff/pending`` as expected misses.
    * - 5
      - NF testbench reads wrong
      - A resistor with ``temp=16.85`` is a 317 K source, so a true 5.25 dB
@@ -104,9 +115,11 @@ Findings
      - high
      - Source and output termination are noiseless (``noisy=0``), and the
        post script adds 4 k T0 Rs times the gain squared at 290 K.
-     - LNA schematic benches, with the matched pad test held to
-       1 + (L - 1) T / 290 K within 0.05 dB at 27 C and 85 C. On
-       ``signoff/pending`` until then.
+     - The ``noise`` bench of ``signoff/lna.toml``, with both terminations
+       noiseless. ``tests/test_lna_noise_im3.py`` runs a matched 6 dB pad of
+       rppd in that bench and holds it to 1 + (L - 1) T / 290 K within
+       0.05 dB at 27 C and 85 C (6.117 and 6.681 dB); a counted termination
+       would read 9.15 and 9.80 dB.
    * - 6
      - Two owners of the output current
      - One trim step of about 0.17 mA moves the output about 65 mV, or 0.46 V
@@ -424,16 +437,21 @@ conductance, which W/2 does not reach.
 
 The ``spec:s11_band`` fault entry is therefore expected to survive. It stays as
 a ``[[fault]]`` entry and is listed as a known miss, with these figures, in
-``signoff/pending`` and here. The ``spec:nf_1g`` entry is the catch that gates
-CI, because NF rises by 0.6 to 2.6 dB (to 5.49 to 7.48 dB). The W/2 case is
-repeated for every form in the LNA study, because the share of RS depends on the
-form.
+``signoff/pending`` and here. The plan made the ``spec:nf_1g`` entry the catch
+that gates CI, because NF of the review's plain cascade rose by 0.6 to 2.6 dB
+(to 5.49 to 7.48 dB). The W/2 case was repeated for every form in the LNA
+study, because the share of RS depends on the form. On the chosen
+noise-cancelling top cell NF rises by only 0.28 and 0.36 dB, to 4.41 and
+4.96 dB at tt and ss_hot, because the cancelling pair takes up part of M1's
+extra noise. That entry is therefore expected to survive too and is listed as a
+miss with its figures. The shorted trim bit, which must fail ``lvs`` and
+``trim_step_min``, comes with the layout as the LNA's other fault.
 
 Finding 9, threads and loop time
 --------------------------------
 
 Every configuration sets ``set num_threads=1`` in its ``[spice] init``, and so
-does every project deck (``benches/mirror.sp`` and ``benches/mirror_op.sp`` at this step). One loop run is
+does every project deck. One loop run is
 timed in the self-tuning work before the 4 minute budget of ``selftune`` is
 fixed.
 

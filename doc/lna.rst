@@ -244,6 +244,18 @@ Results
      - 0.409
      - 0.476
      - at most 1.0
+   * - NF at 1 GHz (dB)
+     - 4.12
+     - 4.61
+     - 3.52
+     - 4.22
+     - at most 5
+   * - IIP3 (dBm)
+     - -1.37
+     - -1.74
+     - -1.99
+     - -1.80
+     - at least -5
    * - least Rollett K over all codes
      - 1.91
      - 1.87
@@ -263,7 +275,7 @@ Results
      -
      - at most 1.0 (stretch)
 
-Every binding row built here is met on the schematic. The smallest margins are 0.42 GHz of bandwidth at ss_hot, 0.33 mA of supply current at ff_cold at code 7 (code 7 is not the calibrated code there), and 2.3 dB of S11 at ss_hot. The least Rollett factor lies at 10 GHz, the top of the band, at code 0 or 1, and falls with frequency, so K above 10 GHz is not judged. S22 of about -3.9 dB is judged by no row: ``rfout`` is a current output whose impedance is set by the two NMOS devices' 1/gm and the PMOS source, not matched to 50 ohm.
+Every binding row built here is met on the schematic. The smallest margins are 0.39 dB of NF at ss_hot, 0.42 GHz of bandwidth at ss_hot, 0.33 mA of supply current at ff_cold at code 7 (code 7 is not the calibrated code there), and 2.3 dB of S11 at ss_hot. The least Rollett factor lies at 10 GHz, the top of the band, at code 0 or 1, and falls with frequency, so K above 10 GHz is not judged. S22 of about -3.9 dB is judged by no row: ``rfout`` is a current output whose impedance is set by the two NMOS devices' 1/gm and the PMOS source, not matched to 50 ohm.
 
 Which device sets each figure, from the study's hand analysis and the runs above:
 
@@ -273,38 +285,90 @@ Which device sets each figure, from the study's hand analysis and the runs above
 - The supply current at code 7 is set by the trim mirror's full scale times the source ratio of 8, plus M1's 1.25 mA and the pair's PMOS half.
 - The least margin is that of a unit of the trim mirror at ss_hot (``xdut.xoutput.xtrim.xmirror1_6``) and of its reference cascode at ff_cold. The op bench prints the device for every code.
 
-The run took 38 s on 8 cores, of which the 30 samples of the three benches take most.
 
 Headroom
 ~~~~~~~~
 
 ``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range are not run yet; they come with the corner-crossing step.
 
-Noise and linearity on the study benches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Noise figure
+~~~~~~~~~~~~
 
-The specification's NF and IIP3 rows come with the LNA's noise and linearity benches and are on ``signoff/pending``. The study benches, run on the top cell with ``python -m bustle.lna.study lna_nc_m100_29829468``, give these figures at the calibrated code:
+The ``noise`` bench (``benches/lna_noise.sp``) calibrates, then runs ``.ac`` and ``.noise`` at 1 GHz with the 50 ohm source resistor and the 50 ohm termination noiseless (``noisy=0``). ``python -m bustle.bench.lna noise`` adds the source's own noise at 290 K, 4 k T0 Rs times the gain squared, and prints ``nf_1g_db``. It refuses a run whose noise gain and ``.ac`` gain differ by more than 1 %, or whose device shares do not add up to the output noise within 2 %.
 
-.. list-table::
+.. list-table:: Share of F - 1 at 1 GHz at the calibrated code, from the noise bench of ``signoff run signoff/lna.toml``
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - contributor
+     - tt (code 4)
+     - ss_hot (code 5)
+   * - input device M1
+     - 0.354
+     - 0.461
+   * - its DC path RS
+     - 0.280
+     - 0.302
+   * - load at X
+     - 0.326
+     - 0.375
+   * - gain stage: output device, PMOS source and their filters
+     - 0.310
+     - 0.380
+   * - gain stage: the common-source pair with its bias and feedback
+     - 0.315
+     - 0.369
+   * - trim mirror with its gate filter
+     - 4e-8
+     - 3e-8
+   * - M1's gate replica and its filter
+     - 0.0007
+     - 0.0008
+   * - bias distribution
+     - 0.0003
+     - 0.0002
+   * - NF (dB)
+     - 4.12
+     - 4.61
+
+NF is 4.12, 4.61 and 3.52 dB at tt, ss_hot and ff_cold, and at most 4.22 dB over the 30 samples, against the 5 dB limit. The M1, RS and load terms are set by the match and by f_X. The gate filters leave the bias mirrors, the replica and the trim mirror under 0.1 % of F - 1 together. NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise.
+
+Linearity
+~~~~~~~~~
+
+The ``im3`` bench (``benches/lna_im3.sp``) calibrates, then drives two tones of -30 dBm each at 990 and 1010 MHz through 50 ohm and runs a transient at a fixed step of 31.25 ps (1/32 of a 1 GHz period) for 700 ns. ``python -m bustle.bench.lna im3`` takes the FFT over 200 ns from 500 ns on, two periods of the 10 MHz grid on which both tones and both products fall, and refuses a record that is not on one step or a window that is not coherent. The input power of each tone is the one the run measured at ``rfin`` (0.5 Re(V I*)), and the IM3 products at 970 and 1030 MHz must lie 10 dB or more above the median of the bins that no product reaches. The worse product sets ``iip3_dbm``. The DC blocks of this bench are 1 nF, because with 1 uF ngspice stopped the transient within its first 5 fs (time step too small).
+
+The bias filters (0.2 to 0.4 us) move when the tones start. An analysis window from 100 ns, as the study used, put the floor at -108 dBm and read IIP3 0.5 dB high at tt (-0.85 against -1.35 dBm). From 500 ns the floor is -145 to -156 dBm. A step of 31.25 ps gives IIP3 within 0.02 dB of a step of 15.6 ps and halves the run time, about 45 s a run.
+
+.. list-table:: From the im3 bench of ``signoff run signoff/lna.toml``
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
      - ff_cold
+     - 30 samples, worst
      - limit
-   * - NF at 1 GHz (dB)
-     - 4.12
-     - 4.61
-     - 3.52
-     - at most 5
    * - IIP3 (dBm)
-     - -0.85
-     - -1.30
-     - -1.53
+     - -1.37
+     - -1.74
+     - -1.99
+     - -1.80
      - at least -5
+   * - IM3 (dBc)
+     - -57.5
+     - -56.9
+     - -56.2
+     -
+     -
+   * - tone at ``rfin`` (dBm)
+     - -30.14
+     - -30.20
+     - -30.11
+     -
+     -
 
-NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise. Of F - 1 = 1.89 at ss_hot, M1 gives 0.46, the output stage 0.38, the load 0.38, RS 0.30 and the pair 0.36.
+The lower product at 970 MHz sets IIP3 at every corner. The upper one lies 1.4 dB (ss_hot) to 14.4 dB (ff_cold) lower, and over the 30 samples its own IIP3 figure moves from -0.04 to 9.87 dBm, so its terms partly cancel and mismatch shifts the balance.
 
 Trim mirror in place
 --------------------
@@ -549,7 +613,7 @@ Only the schematic netlists were run. The headroom case (ss, -40 C, 1.14 V), mis
 Second methods
 --------------
 
-Every figure that the benches compute in Python is compared once with a second method in ``tests/test_lna_benches.py``, which runs in CI in about 5 s. Each LNA figure is taken at tt at code 3 on the top cell's schematic.
+Every figure that the benches compute in Python is compared once with a second method in ``tests/test_lna_benches.py`` (about 5 s) and ``tests/test_lna_noise_im3.py`` (about 50 s, three transients at once), which run in CI. Each LNA figure is taken at tt at code 3 on the top cell's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -575,12 +639,58 @@ Every figure that the benches compute in Python is compared once with a second m
      - ``s_figures`` on Touchstone files written by hand
      - K of 1.292 worked by hand, and 0 where B1 is not positive
      - exact
+   * - NF of a matched 6 dB pad of rppd in the noise bench
+     - 6.117 dB at 27 C, 6.681 dB at 85 C
+     - 1 + (L - 1) T / 290 K with the loss L that the same run measured, 6.117 and 6.681 dB; a counted termination would read 9.15 and 9.80 dB, and a source at the circuit temperature 6.00 and 5.98 dB
+     - 0.05 dB
+   * - NF of the LNA at tt
+     - 4.125 dB
+     - 4.145 dB from ``cancelling_noise`` fed from an operating point and the kit's tables (M1 0.385, load 0.326, RS 0.280, output stage 0.302, pair 0.305)
+     - 1 dB; the source read at 27 K in place of 290 K gives 12.6 dB and fails
+   * - IIP3 from the two-tone FFT
+     - a synthetic record of y = a1 x + a3 x^3 with a1 = 4 and a3 = -1.5
+     - 15.509 dBm from sqrt(4 a1 / (3 a3)); unequal tones in both orders, where the worse product sets the figure
+     - 0.2 dB
+   * - IIP3 of the LNA at tt at -35 and -30 dBm
+     - IM3 slope and the two IIP3 figures
+     - slope 3
+     - 0.3, and the two IIP3 within 1 dB
 
-The S21 comparison checks the bench's ports (z0 of 50 ohm, the DC blocks and S21 = 2 v(port2)), since both runs solve the same small-signal circuit. The hand conductance at ``rfin`` reads 0.32 mS (1.9 %) high. The hand figure leaves out M1's gate filter capacitor, which is not a perfect AC ground at 0.2 GHz (about -0.3 mS), and the 20 kOhm feedback of the pair's NMOS half (about +0.25 mS); the rest of the difference was not traced. The post scripts' tests feed made-up run folders, with missing and garbled files that must fail, and both orders wherever a worst is picked.
+The S21 comparison checks the bench's ports (z0 of 50 ohm, the DC blocks and S21 = 2 v(port2)), since both runs solve the same small-signal circuit. The hand conductance at ``rfin`` reads 0.32 mS (1.9 %) high. The hand figure leaves out M1's gate filter capacitor, which is not a perfect AC ground at 0.2 GHz (about -0.3 mS), and the 20 kOhm feedback of the pair's NMOS half (about +0.25 mS); the rest of the difference was not traced. The post scripts' tests feed made-up run folders, with missing and garbled files that must fail, and both orders wherever a worst is picked. A window that is not coherent and IM3 under the floor must fail.
+
+The two-tone test has one listed miss, kept as an expected failure: from -30 to -25 dBm the IM3 product at 970 MHz grows by about 2.6 dB a dB, outside 3 +- 0.3, with the analysis window from 100 ns and from 500 ns alike. From -35 to -30 dBm the slope is within 0.3 of 3 and the two IIP3 figures lie within 1 dB. A fifth-order term already shows 5 dB above the bench's tone level, so IIP3 read at -25 dBm per tone would lie 0.9 dB above the figure at -30 dBm.
+
+Input device at half width
+--------------------------
+
+M1 at 50 um with its replica following (``dataclasses.replace(LNA, m1_w=50.0)``, cell ``lna_nc_m50_a32c3647``) was run once through the noise and sp benches at tt and ss_hot, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1
+     - NF tt, ss_hot (dB)
+     - worst S11 tt, ss_hot (dB)
+     - calibrated code tt, ss_hot
+   * - 100 um
+     - 4.12, 4.61
+     - -12.74, -12.32
+     - 4, 5
+   * - 50 um
+     - 4.41, 4.96
+     - -13.57, -12.48
+     - 4, 6
+
+NF rises by only 0.28 and 0.36 dB and stays inside the 5 dB limit, by 0.04 dB at ss_hot, because the cancelling pair takes up part of M1's extra noise. The fault entry for NF is therefore expected not to fail the top cell's schematic, and S11 improves, as the design review of the plan expected for the S11 entry. Both entries come with the layout and are listed on ``signoff/pending`` with these figures. The match and the noise are not weakened to catch them.
+
+CI time
+-------
+
+``signoff run signoff/lna.toml`` runs the sp, trim, op, noise and im3 benches at three corners and over 30 samples, and the spread command, about 140 ngspice runs. It took 4 min 37 s on 8 cores here, of which the 33 two-tone transients of about 45 s each take the most. The whole of ``.ci/run`` took about 12 minutes.
 
 Not yet done
 ------------
 
 - The layout, its extraction and every row's figure on the extracted netlist (the LNA layout step). The op bench reads device probes by their schematic names, which an extracted netlist renumbers.
-- The noise and im3 benches with their rows, and the crossings of supply and temperature outside CI.
+- The crossings of supply and temperature outside CI, with ss at 85 C and 1.14 V for NF.
 - The faults of the LNA (input device at half width, a shorted trim bit), which come with the layout.

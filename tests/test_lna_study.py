@@ -164,7 +164,7 @@ def test_noise_results_missing(tmp_path):
 A1, A3, AMPLITUDE = 3.0, -2.0, 0.02
 
 
-def record(extra=None, step=bench.STEP, stop=300e-9, noise=0.0):
+def record(extra=None, step=bench.STEP, stop=bench.SETTLE + 200e-9, noise=0.0):
     """Matched input x at the port, source 2x, output a1 x + a3 x^3 plus any extra tone."""
     time = np.arange(round(stop / step) + 1) * step
     low, high = bench.TONES
@@ -213,6 +213,16 @@ def test_two_tone_not_coherent():
         bench.two_tone(*record(stop=250e-9))
     with pytest.raises(StudyError, match="not coherent"):
         bench.two_tone(*record(), periods=1)
+
+
+def test_two_tone_times_of_8_digits():
+    # wrdata prints 8 significant digits, which a 700 ns record at 31.25 ps must pass
+    time, source, port, output = record()
+    printed = np.array([float(f"{value:.7e}") for value in time])
+    assert bench.two_tone(printed, source, port, output)["iip3_dbm"] == pytest.approx(ideal_iip3_dbm(), abs=0.2)
+    printed[100] += 2e-7 * printed[-1]
+    with pytest.raises(StudyError, match="fixed step"):
+        bench.two_tone(printed, source, port, output)
 
 
 def test_two_tone_im3_under_floor():

@@ -25,10 +25,11 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 RL = 50.0
 
-# two-tone record; the step is 1/64 of a 1 GHz period and the window two periods of the 10 MHz grid
+# two-tone record; the step is 1/32 of a 1 GHz period and the window two periods of the 10 MHz grid, after 500 ns
+# in which the bias filters (0.2 to 0.4 us) settle from the tones' start
 TONES = (990e6, 1010e6)
-STEP = 1 / 64e9
-SETTLE = 100e-9
+STEP = 1 / 32e9
+SETTLE = 500e-9
 PERIODS = 2
 FLOOR_MARGIN_DB = 10.0
 
@@ -448,8 +449,9 @@ def grid(tones):
 
 def window(time, settle=SETTLE, periods=PERIODS, tones=TONES):
     """Slice of a uniform record holding exactly periods periods of the tones' common grid after settle."""
-    step = time[1] - time[0]
-    if np.any(np.abs(np.diff(time) - step) > 1e-6 * step):
+    # the record's times carry 8 significant digits, so a long record's steps differ by up to 1e-7 of its end time
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if np.any(np.abs(np.diff(time) - step) > 1e-6 * step + 1e-7 * np.max(np.abs(time))):
         raise LnaBenchError("record is not on one fixed step")
     length = periods / grid(tones)
     start = settle / step

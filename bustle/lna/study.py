@@ -25,7 +25,7 @@ import ihp_hdl21
 from bustle.analysis.corners import CASES, CORNERS
 from bustle.bench.calibrate import CalibrationError, pick
 from bustle.bench.handcheck import HandCheckError, kit, run_deck
-from bustle.bench.lna import (CODES, PERIODS, SETTLE, STEP, TONES, LnaBenchError, devices, grid, noise_budget,
+from bustle.bench.lna import (CODES, PERIODS, TONES, LnaBenchError, devices, grid, noise_budget,
                               noise_results, node_voltage, op_figures, probes, read_record, read_touchstone,
                               read_values, s_figures, subcircuits, two_tone)
 from bustle.params.lna import BLOCKS
@@ -37,6 +37,11 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 BUILD = ROOT / "build" / "lna_study"
 WORKERS = 2
+
+# the study's two-tone record: a step of 1/64 of a 1 GHz period and 100 ns to settle, which reads IIP3 about 0.5 dB
+# high because the bias filters are still moving; the LNA's own bench waits 500 ns
+STEP = 1 / 64e9
+SETTLE = 100e-9
 
 PORTS = ["rfin", "rfout", "iref", "trim0", "trim1", "trim2", "vdd", "vss"]
 
@@ -205,7 +210,7 @@ def corner_runs(form_name, top, netlist, mos, name, corner, codes, fixed, all_co
     for each in measured:
         noise[each] = noise_results(done[("noise", each)])
         noise[each]["budget_v2_hz"] = noise_budget(noise[each]["shares_v2_hz"])
-        im3[each] = two_tone(*read_record(done[("im3", each)] / "im3.txt"))
+        im3[each] = two_tone(*read_record(done[("im3", each)] / "im3.txt"), settle=SETTLE)
     figures["noise"] = noise[code]
     figures["im3"] = im3[code]
     if all_codes:

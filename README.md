@@ -2,7 +2,7 @@
 
 BUSTLE is a library of analog layout primitives for the IHP SG13G2 1.2 V CMOS process and of the RF blocks built from them. Each primitive is an Hdl21 generator for its schematic and a KLayout script for its layout, and both read one frozen parameter set in `bustle/params`, so W, L, fingers, trim legs, dummies and ring are written once. The cell name is made from the parameters.
 
-The first cells are the 3-bit trim mirrors (NMOS and PMOS regulated-cascode current sources, each in its own tap ring with dummies at every row end, and a third NMOS one sized for the LNA's 6.6 uA reference), the differential pairs with their tails, the cascode stacks, the rppd reference ladder of the flash ADC, a matched pair of cmim capacitor groups and the standalone guard ring with dummies. The inductorless wideband LNA with a trimmable bias, the RF detector, the 4-bit flash ADC and the self-tuning loop follow. The LNA study compared three forms of the LNA at the schematic level and chose the noise-cancelling form, and the LNA top cell is built from it at the schematic level with its S-parameter, trim, operating-point and spread benches; its layout follows. The datasheets and the study are in `doc/`.
+The first cells are the 3-bit trim mirrors (NMOS and PMOS regulated-cascode current sources, each in its own tap ring with dummies at every row end, and a third NMOS one sized for the LNA's 6.6 uA reference), the differential pairs with their tails, the cascode stacks, the rppd reference ladder of the flash ADC, a matched pair of cmim capacitor groups and the standalone guard ring with dummies. The inductorless wideband LNA with a trimmable bias, the RF detector, the 4-bit flash ADC and the self-tuning loop follow. The LNA study compared three forms of the LNA at the schematic level and chose the noise-cancelling form, and the LNA top cell is built from it at the schematic level with its S-parameter, trim, operating-point, noise, two-tone and spread benches; its layout follows. The datasheets and the study are in `doc/`.
 
 ## Tools
 
