@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bustle.bench.calibrate import CalibrationError, pick, read_table
+from bustle.bench.calibrate import CalibrationError, read_table
+from bustle.bench.models import logical_lines
 
 CODES = range(8)
 RS = 50.0
@@ -232,18 +233,12 @@ def trim_figures(gains):
 
 # netlist devices and operating point
 
-def subcircuits(text):
-    """Ports and instances (name, nets, reference) of every subcircuit of a netlist."""
-    cells, current, lines = {}, None, []
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == "+" and lines:
-            lines[-1] += words[1:]
-        else:
-            lines.append(words)
-    for words in lines:
+def subcircuits(text, parameters=False):
+    """Ports and instances (name, nets, reference) of every subcircuit of a netlist; with ``parameters`` each
+    instance also carries its sorted key=value words, and its nets as a tuple."""
+    cells, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1]
@@ -252,7 +247,11 @@ def subcircuits(text):
             current = None
         elif current is not None and keyword.startswith("x"):
             plain = [word for word in words if "=" not in word]
-            cells[current][1].append((plain[0].lower(), plain[1:-1], plain[-1]))
+            if parameters:
+                cells[current][1].append((plain[0].lower(), tuple(plain[1:-1]), plain[-1],
+                                          tuple(sorted(word for word in words if "=" in word))))
+            else:
+                cells[current][1].append((plain[0].lower(), plain[1:-1], plain[-1]))
     return cells
 
 

@@ -99,28 +99,7 @@ def write_netlist(module, path):
 
 def cells(text):
     """Ports and instances (name, nets, reference, parameters) of every subcircuit of a netlist."""
-    lines = []
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == "+" and lines:
-            lines[-1] += words[1:]
-        else:
-            lines.append(words)
-    found, current = {}, None
-    for words in lines:
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            plain = [word for word in words if "=" not in word]
-            found[current][1].append((plain[0].lower(), tuple(plain[1:-1]), plain[-1],
-                                      tuple(sorted(word for word in words if "=" in word))))
-    return found
+    return lna_bench.subcircuits(text, parameters=True)
 
 
 def reference_of(found, cell, instance):
