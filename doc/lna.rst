@@ -686,7 +686,7 @@ NF rises by only 0.28 and 0.36 dB and stays inside the 5 dB limit, by 0.04 dB at
 CI time
 -------
 
-``signoff run signoff/lna.toml`` runs the sp, trim, op, noise and im3 benches at three corners and over 30 samples, and the spread command, about 140 ngspice runs. It took 4 min 37 s on 8 cores here, of which the 33 two-tone transients of about 45 s each take the most. The whole of ``.ci/run`` took about 12 minutes.
+``signoff run signoff/lna.toml`` runs the sp, trim, op, noise and im3 benches at three corners and over 30 samples, and the spread command, about 140 ngspice runs. In ``.ci/run`` on a clean clone of commit 173cb66 with an empty HOME it took 384 s on 8 cores, of which the 33 two-tone transients of about 45 s each take the most, inside the 8 minutes budgeted for it. The whole run took 838 s (14 minutes): setup 34 s, build 43 s, pytest 135 s (the two-tone and trim-mirror transients of the tests take about 70 s of it), signoff of the primitives 242 s and of the LNA 384 s.
 
 Not yet done
 ------------
