@@ -275,7 +275,7 @@ Results
      -
      - at most 1.0 (stretch)
 
-Every binding row built here is met on the schematic. The smallest margins are 0.39 dB of NF at ss_hot, 0.42 GHz of bandwidth at ss_hot, 0.33 mA of supply current at ff_cold at code 7 (code 7 is not the calibrated code there), and 2.3 dB of S11 at ss_hot. The least Rollett factor lies at 10 GHz, the top of the band, at code 0 or 1, and falls with frequency, so K above 10 GHz is not judged. S22 of about -3.9 dB is judged by no row: ``rfout`` is a current output whose impedance is set by the two NMOS devices' 1/gm and the PMOS source, not matched to 50 ohm.
+Every binding row built here is met on the schematic at the three corners and over the 30 samples. NF is not met at the crossing of slow transistors with bcs passives (see Noise figure). The smallest margins are 0.39 dB of NF at ss_hot, 0.42 GHz of bandwidth at ss_hot, 0.33 mA of supply current at ff_cold at code 7 (code 7 is not the calibrated code there), and 2.3 dB of S11 at ss_hot. The least Rollett factor lies at 10 GHz, the top of the band, at code 0 or 1, and falls with frequency, so K above 10 GHz is not judged. S22 of about -3.9 dB is judged by no row: ``rfout`` is a current output whose impedance is set by the two NMOS devices' 1/gm and the PMOS source, not matched to 50 ohm.
 
 Which device sets each figure, from the study's hand analysis and the runs above:
 
@@ -289,7 +289,7 @@ Which device sets each figure, from the study's hand analysis and the runs above
 Headroom
 ~~~~~~~~
 
-``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range are not run yet; they come with the corner-crossing step.
+``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range, and those of the passives against the transistors, are not run with the LNA's benches yet. They come with the corner-crossing step. One crossing of passives against transistors, slow transistors with bcs passives at 85 C and 1.2 V, already fails NF (see Noise figure).
 
 Noise figure
 ~~~~~~~~~~~~
@@ -331,7 +331,7 @@ The ``noise`` bench (``benches/lna_noise.sp``) calibrates, then runs ``.ac`` and
      - 4.12
      - 4.61
 
-NF is 4.12, 4.61 and 3.52 dB at tt, ss_hot and ff_cold, and at most 4.22 dB over the 30 samples, against the 5 dB limit. The M1, RS and load terms are set by the match and by f_X. The gate filters leave the bias mirrors, the replica and the trim mirror under 0.1 % of F - 1 together. NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise.
+NF is 4.12, 4.61 and 3.52 dB at tt, ss_hot and ff_cold, and at most 4.22 dB over the 30 samples, against the 5 dB limit. With slow transistors and bcs resistors, capacitors and HBT at 85 C and 1.2 V, a crossing that the three corners do not hold, NF misses the 5 dB limit at every code, the calibrated one included. The M1, RS and load terms are set by the match and by f_X. The gate filters leave the bias mirrors, the replica and the trim mirror under 0.1 % of F - 1 together. NF at ss_hot is 0.10 dB above the study's form, because the pair's smaller NMOS half cancels less of M1's noise.
 
 Linearity
 ~~~~~~~~~
@@ -692,5 +692,5 @@ Not yet done
 ------------
 
 - The layout, its extraction and every row's figure on the extracted netlist (the LNA layout step). The op bench reads device probes by their schematic names, which an extracted netlist renumbers.
-- The crossings of supply and temperature outside CI, with ss at 85 C and 1.14 V for NF.
+- The crossings of supply and temperature and of passives against transistors outside CI, with ss at 85 C and 1.14 V for NF. One of them, slow transistors with bcs passives at 85 C and 1.2 V, already misses the 5 dB NF limit at every code.
 - The faults of the LNA (input device at half width, a shorted trim bit), which come with the layout.
