@@ -289,7 +289,7 @@ Which device sets each figure, from the study's hand analysis and the runs above
 Headroom
 ~~~~~~~~
 
-``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range, and those of the passives against the transistors, are not run with the LNA's benches yet. They come with the corner-crossing step. One crossing of passives against transistors, slow transistors with bcs passives at 85 C and 1.2 V, already fails NF (see Noise figure).
+``python -m bustle.lna.study lna_nc_m100_29829468 --case headroom`` runs the operating point at every code at ss, -40 C and 1.14 V. The least margin over VDS,sat is 43 mV at every code, set by the bias's PMOS source into the replica (``xdut.xbias.xsource_replica``). The supply current is 3.11 to 4.65 mA over the codes and ``rfout`` sits at 0.63 to 0.67 V. The other crossings of the supply and temperature range, and those of the passives against the transistors, are not run with the LNA's benches yet, apart from one noise run. They come with the corner-crossing step. That run, slow transistors with bcs passives at 85 C and 1.2 V, already fails NF (see Noise figure).
 
 Noise figure
 ~~~~~~~~~~~~
